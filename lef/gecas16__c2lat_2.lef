@@ -1,0 +1,88 @@
+VERSION 5.7 ;
+NOWIREEXTENSIONATPIN ON ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+MACRO gecas16__c2lat_2
+  CLASS CORE ;
+  FOREIGN gecas16__c2lat_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE gecas16 ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.525 2.215 0.775 2.545 ;
+        RECT 0.605 2.085 0.775 2.215 ;
+        RECT 0.605 2.545 0.775 2.715 ;
+    END
+  END D
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 2.725 1.235 3.315 ;
+    END
+  END C
+  PIN CB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.445 2.155 2.035 ;
+    END
+  END CB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.370 0.100 0.540 0.645 ;
+        RECT 2.680 0.100 2.850 0.645 ;
+      LAYER met1 ;
+        RECT 0.000 -0.480 3.220 0.480 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.450 3.410 5.630 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.370 4.795 0.540 5.340 ;
+        RECT 2.680 4.795 2.850 5.340 ;
+      LAYER met1 ;
+        RECT 0.000 4.960 3.220 5.920 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.315 1.695 5.125 ;
+    END
+  END Y
+END gecas16__c2lat_2
+
+END LIBRARY

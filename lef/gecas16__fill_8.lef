@@ -1,0 +1,48 @@
+VERSION 5.7 ;
+NOWIREEXTENSIONATPIN ON ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+MACRO gecas16__fill_8
+  CLASS CORE SPACER ;
+  FOREIGN gecas16__fill_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE gecas16 ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.480 3.680 0.480 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.450 3.870 5.630 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.960 3.680 5.920 ;
+    END
+  END VPWR
+END gecas16__fill_8
+
+END LIBRARY

@@ -1,0 +1,206 @@
+// Device rows on gecas16
+
+use crate::geometry::{Cell, Coord, Rect, GRID};
+use crate::layers::Layer;
+use crate::template::{CELL_HEIGHT, RAIL_MCON_INSET};
+
+pub const LICON: Coord = 170;
+pub const GATE_LENGTH: Coord = 150;
+pub const HALF_GATE: Coord = GATE_LENGTH / 2;
+
+/// Diffusion beyond a gate edge on its source and drain sides (poly.7).
+pub const SD_EXTENSION: Coord = 250;
+
+/// Poly beyond a channel (poly.8).
+pub const ENDCAP: Coord = 130;
+
+/// Licon on diffusion: enclosure at the end of a row, and in the width
+/// direction (licon.5a, licon.5c).
+pub const DIFF_END_ENCLOSURE: Coord = 40;
+pub const DIFF_SIDE_ENCLOSURE: Coord = 60;
+
+/// Li1 beyond a licon in one direction (li.5).
+pub const LI_ENCLOSURE: Coord = 80;
+
+/// Poly pad around a poly licon: 0.05 um on every side and 0.08 um in one
+/// direction (licon.8, licon.8a). The 0.08 um goes vertically.
+pub const PAD_SIDE: Coord = 50;
+pub const PAD_END: Coord = 80;
+
+/// Nfets grow up from this edge and pfets down from the other, so the gap
+/// between them keeps its poly contact rows at every width.
+pub const NDIFF_BOTTOM: Coord = 270;
+pub const PDIFF_TOP: Coord = 5170;
+
+/// Poly contact rows: nfet-only gates, shared gates, pfet-only gates.
+pub const ROW_LOW: Coord = 1870;
+pub const ROW_MID: Coord = 2380;
+pub const ROW_HIGH: Coord = 2890;
+
+/// Poly licon to diffusion (licon.14), and to p diffusion with its implant
+/// (licon.9 with psdm.5a).
+pub const PC_TO_NDIFF: Coord = 190;
+pub const PC_TO_PDIFF: Coord = 235;
+
+/// Widest single finger that the contact rows leave room for.
+pub const NFET_MAX: Coord = ROW_LOW - LICON / 2 - PC_TO_NDIFF - NDIFF_BOTTOM;
+pub const PFET_MAX: Coord = PDIFF_TOP - (ROW_HIGH + LICON / 2 + PC_TO_PDIFF);
+
+/// Least device width: the kit's combined models have no nfet_01v8 bin below it.
+pub const WIDTH_MIN: Coord = 420;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    N,
+    P,
+}
+
+impl Kind {
+    pub fn max_width(&self) -> Coord {
+        match self {
+            Kind::N => NFET_MAX,
+            Kind::P => PFET_MAX,
+        }
+    }
+
+    /// Vertical extent of a diffusion of the given width.
+    pub fn span(&self, width: Coord) -> (Coord, Coord) {
+        match self {
+            Kind::N => (NDIFF_BOTTOM, NDIFF_BOTTOM + width),
+            Kind::P => (PDIFF_TOP - width, PDIFF_TOP),
+        }
+    }
+
+    /// Far end of a gate that crosses only this kind's diffusion.
+    pub fn endcap(&self) -> Coord {
+        match self {
+            Kind::N => NDIFF_BOTTOM - ENDCAP,
+            Kind::P => PDIFF_TOP + ENDCAP,
+        }
+    }
+}
+
+fn snap_down(value: Coord) -> Coord {
+    value - value.rem_euclid(GRID)
+}
+
+/// Diffusion of one device or one shared run, from x0 to x1.
+pub fn diffusion(cell: &mut Cell, kind: Kind, x0: Coord, x1: Coord, width: Coord) {
+    let (y0, y1) = kind.span(width);
+    cell.add(Layer::Diff, Rect::new(x0, y0, x1, y1));
+}
+
+/// Diffusion of a device whose gate is at `gate`, reaching the contact at
+/// `contact` on one side and the shared node on the other.
+pub fn device_diffusion(cell: &mut Cell, kind: Kind, gate: Coord, contact: Coord, width: Coord) {
+    if contact < gate {
+        diffusion(cell, kind, contact - LICON / 2 - DIFF_END_ENCLOSURE, gate + HALF_GATE + SD_EXTENSION, width);
+    } else {
+        diffusion(cell, kind, gate - HALF_GATE - SD_EXTENSION, contact + LICON / 2 + DIFF_END_ENCLOSURE, width);
+    }
+}
+
+/// A column of licons in a diffusion of the given width, with li1 over it.
+/// Returns the li1 rectangle.
+pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: &str) -> Rect {
+    let (y0, y1) = kind.span(width);
+    let count = ((width - 2 * DIFF_SIDE_ENCLOSURE + LICON) / (2 * LICON)).max(1);
+    let stack = (2 * count - 1) * LICON;
+    let first = snap_down(y0 + (width - stack) / 2);
+    for i in 0..count {
+        let bottom = first + 2 * LICON * i;
+        cell.add(Layer::Licon, Rect::new(x - LICON / 2, bottom, x + LICON / 2, bottom + LICON));
+    }
+    let _ = y1;
+    let li = Rect::new(x - LICON / 2, first - LI_ENCLOSURE, x + LICON / 2, first + stack + LI_ENCLOSURE);
+    cell.add_net(Layer::Li1, li, net);
+    li
+}
+
+/// A source contact strapped to its rail through li1 and one mcon.
+pub fn supply_contact(cell: &mut Cell, kind: Kind, x: Coord, width: Coord) {
+    let net = match kind {
+        Kind::N => "VGND",
+        Kind::P => "VPWR",
+    };
+    let li = contact_column(cell, kind, x, width, net);
+    let (mcon, stub) = match kind {
+        Kind::N => {
+            let mcon = Rect::new(x - LICON / 2, RAIL_MCON_INSET, x + LICON / 2, RAIL_MCON_INSET + LICON);
+            (mcon, Rect::new(li.x0, mcon.y0, li.x1, li.y1))
+        }
+        Kind::P => {
+            let top = CELL_HEIGHT - RAIL_MCON_INSET;
+            let mcon = Rect::new(x - LICON / 2, top - LICON, x + LICON / 2, top);
+            (mcon, Rect::new(li.x0, li.y0, li.x1, mcon.y1))
+        }
+    };
+    cell.add(Layer::Mcon, mcon);
+    cell.add_net(Layer::Li1, stub, net);
+}
+
+/// A vertical poly gate from y0 to y1.
+pub fn gate(cell: &mut Cell, x: Coord, y0: Coord, y1: Coord) {
+    cell.add(Layer::Poly, Rect::new(x - HALF_GATE, y0, x + HALF_GATE, y1));
+}
+
+/// A horizontal poly bar joining gates between x0 and x1 at height y.
+pub fn poly_bar(cell: &mut Cell, x0: Coord, x1: Coord, y: Coord) {
+    cell.add(Layer::Poly, Rect::new(x0 - HALF_GATE, y - HALF_GATE, x1 + HALF_GATE, y + HALF_GATE));
+}
+
+/// A poly contact with its licon centred at (x, y) and its pad reaching from
+/// pad_x0 to pad_x1, which must hold the licon with 0.05 um to spare.
+/// Returns the li1 rectangle over it.
+pub fn poly_contact(cell: &mut Cell, x: Coord, y: Coord, pad_x0: Coord, pad_x1: Coord, net: &str) -> Rect {
+    debug_assert!(pad_x0 <= x - LICON / 2 - PAD_SIDE && pad_x1 >= x + LICON / 2 + PAD_SIDE);
+    let half = LICON / 2 + PAD_END;
+    cell.add(Layer::Poly, Rect::new(pad_x0, y - half, pad_x1, y + half));
+    cell.add(Layer::Licon, Rect::centred(x, y, LICON, LICON));
+    let li = Rect::new(x - LICON / 2, y - half, x + LICON / 2, y + half);
+    cell.add_net(Layer::Li1, li, net);
+    li
+}
+
+/// Nitride poly cut over the contact rows, across the whole cell so that
+/// neighbours' bands merge.
+pub fn npc_band(cell: &mut Cell) {
+    let margin = LICON / 2 + 100;
+    cell.add(Layer::Npc, Rect::new(0, ROW_LOW - margin, cell.width, ROW_HIGH + margin));
+}
+
+/// A signal pin: li1 at a site centre with its pin shape and label.
+pub fn pin_stripe(cell: &mut Cell, x: Coord, y0: Coord, y1: Coord, net: &str) -> Rect {
+    let rect = Rect::new(x - LICON / 2, y0, x + LICON / 2, y1);
+    cell.add_net(Layer::Li1, rect, net);
+    cell.add_net(Layer::Li1Pin, rect, net);
+    cell.add_label(Layer::Li1Label, rect, net);
+    rect
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::CellClass;
+
+    #[test]
+    fn footprint_limits_follow_the_contact_rows() {
+        assert_eq!(NFET_MAX, 1325);
+        assert_eq!(PFET_MAX, 1960);
+    }
+
+    #[test]
+    fn contact_columns_stack_licons_in_wide_devices() {
+        for (width, count) in [(420, 1), (750, 2), (1000, 2), (1325, 3)] {
+            let mut cell = Cell::new("t", 1000, 5440, CellClass::Core);
+            contact_column(&mut cell, Kind::N, 500, width, "A");
+            let licons = cell.rects(Layer::Licon);
+            assert_eq!(licons.len(), count, "width {width}");
+            let (y0, y1) = Kind::N.span(width);
+            for l in &licons {
+                assert!(l.y0 - y0 >= DIFF_SIDE_ENCLOSURE && y1 - l.y1 >= DIFF_SIDE_ENCLOSURE, "width {width}");
+                assert!(l.on_grid(GRID));
+            }
+        }
+    }
+}

@@ -1,0 +1,13 @@
+// Gecas library
+
+pub mod cells;
+pub mod error;
+pub mod gds;
+pub mod geometry;
+pub mod layers;
+pub mod lef;
+pub mod mag;
+pub mod schematic;
+pub mod sizes;
+pub mod template;
+pub mod verilog;

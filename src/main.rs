@@ -1,0 +1,196 @@
+// gecas command line
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use gecas::cells::{self, CellSpec};
+use gecas::error::{Error, Result};
+use gecas::geometry::{self, to_um};
+use gecas::sizes::Sizes;
+use gecas::{gds, layers, lef, mag, schematic, template, verilog};
+
+const USAGE: &str = "\
+usage: gecas COMMAND [CELL ...] [options]
+
+commands:
+  draw        write build/gds, build/mag and build/lef views of each cell
+  schematic   write build/spice/CELL.spice from cells/CELL.sp.in and the width vector
+  verilog     write build/verilog/CELL.v behavioural models
+  site        write build/lef/gecas16.lef
+  uniform     print the uniform-start width vector of each cell
+  cells       list the library's cells with their size
+
+options:
+  --all          every cell of the library (the default when no cell is named)
+  --build DIR    output folder (default: build)
+  --sizes DIR    width vectors (default: sizes)
+  --kit NAME     process kit under PDK_ROOT (default: $PDK, else sky130A)
+";
+
+struct Options {
+    command: String,
+    cells: Vec<String>,
+    build: PathBuf,
+    sizes: PathBuf,
+    kit: String,
+}
+
+fn parse_args(args: &[String]) -> Result<Options> {
+    let mut iter = args.iter();
+    let command = iter.next().ok_or_else(|| Error::new(USAGE))?.clone();
+    let mut options = Options {
+        command,
+        cells: Vec::new(),
+        build: PathBuf::from("build"),
+        sizes: PathBuf::from("sizes"),
+        kit: std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string()),
+    };
+    while let Some(arg) = iter.next() {
+        let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
+        match arg.as_str() {
+            "--all" => {}
+            "--build" => options.build = PathBuf::from(value("--build")?),
+            "--sizes" => options.sizes = PathBuf::from(value("--sizes")?),
+            "--kit" => options.kit = value("--kit")?,
+            "-h" | "--help" => return Err(Error::new(USAGE)),
+            flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
+            cell => options.cells.push(cell.to_string()),
+        }
+    }
+    Ok(options)
+}
+
+fn selected(options: &Options) -> Result<Vec<CellSpec>> {
+    if options.cells.is_empty() {
+        return Ok(cells::library());
+    }
+    options.cells.iter().map(|name| cells::find(name)).collect()
+}
+
+fn load_sizes(spec: &CellSpec, options: &Options) -> Result<Sizes> {
+    if !spec.sized() {
+        return Ok(Sizes::default());
+    }
+    Sizes::load(spec, &options.sizes.join(format!("{}.toml", spec.name)))
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    std::env::var_os("PDK_ROOT")
+        .map(PathBuf::from)
+        .ok_or_else(|| Error::new("PDK_ROOT is not set; it must name the folder that holds the kit"))
+}
+
+/// Writes every file only after all of them were made, so a bad input
+/// leaves nothing behind.
+fn write_all(files: &[(PathBuf, Vec<u8>)]) -> Result<()> {
+    for (path, bytes) in files {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent)
+                .map_err(|e| Error::new(format!("{}: cannot create: {e}", parent.display())))?;
+        }
+        std::fs::write(path, bytes).map_err(|e| Error::new(format!("{}: cannot write: {e}", path.display())))?;
+    }
+    Ok(())
+}
+
+fn draw(options: &Options) -> Result<()> {
+    let map = layers::LayerMap::for_kit(&pdk_root()?, &options.kit)?;
+    map.check()?;
+    let specs = selected(options)?;
+    let mut files = Vec::new();
+    let mut lines = Vec::new();
+    for spec in &specs {
+        let sizes = load_sizes(spec, options)?;
+        let cell = (spec.draw)(spec, &sizes)?;
+        for shape in &cell.shapes {
+            if !shape.rect.on_grid(geometry::GRID) {
+                return Err(Error::new(format!("{}: {:?} at {:?} is off the 5 nm grid", spec.name, shape.layer, shape.rect)));
+            }
+        }
+        let name = spec.name;
+        files.push((options.build.join("gds").join(format!("{name}.gds")), gds::write_library(name, &[&cell])));
+        files.push((options.build.join("mag").join(format!("{name}.mag")), mag::write(&cell, spec.ports).into_bytes()));
+        files.push((options.build.join("lef").join(format!("{name}.lef")), lef::write_macro(&cell, spec.ports).into_bytes()));
+        lines.push(format!(
+            "draw {name}: {:.3} x {:.3} um, {:.4} um2",
+            to_um(cell.width),
+            to_um(cell.height),
+            to_um(cell.width) * to_um(cell.height)
+        ));
+    }
+    write_all(&files)?;
+    for line in lines {
+        println!("{line}");
+    }
+    Ok(())
+}
+
+fn schematic(options: &Options) -> Result<()> {
+    let mut files = Vec::new();
+    for spec in &selected(options)? {
+        let sizes = load_sizes(spec, options)?;
+        let path = Path::new("cells").join(format!("{}.sp.in", spec.name));
+        let template = std::fs::read_to_string(&path)
+            .map_err(|e| Error::new(format!("{}: cannot read: {e}", path.display())))?;
+        let text = schematic::fill(spec, &sizes, &path, &template)?;
+        files.push((options.build.join("spice").join(format!("{}.spice", spec.name)), text.into_bytes()));
+    }
+    write_all(&files)?;
+    for (path, _) in &files {
+        println!("schematic {}", path.display());
+    }
+    Ok(())
+}
+
+fn verilog(options: &Options) -> Result<()> {
+    let files: Vec<(PathBuf, Vec<u8>)> = selected(options)?
+        .iter()
+        .map(|spec| (options.build.join("verilog").join(format!("{}.v", spec.name)), verilog::write(spec).into_bytes()))
+        .collect();
+    write_all(&files)?;
+    for (path, _) in &files {
+        println!("verilog {}", path.display());
+    }
+    Ok(())
+}
+
+fn run(args: &[String]) -> Result<()> {
+    let options = parse_args(args)?;
+    match options.command.as_str() {
+        "draw" => draw(&options),
+        "schematic" => schematic(&options),
+        "verilog" => verilog(&options),
+        "site" => {
+            let path = options.build.join("lef").join(format!("{}.lef", template::SITE_NAME));
+            write_all(&[(path.clone(), lef::write_site().into_bytes())])?;
+            println!("site {}", path.display());
+            Ok(())
+        }
+        "uniform" => {
+            for spec in selected(&options)?.iter().filter(|s| s.sized()) {
+                print!("# {}: uniform start\n{}", spec.name, Sizes::uniform(spec).to_toml(spec));
+            }
+            Ok(())
+        }
+        "cells" => {
+            for spec in selected(&options)? {
+                let sizes = if spec.sized() { Sizes::uniform(&spec) } else { Sizes::default() };
+                let cell = (spec.draw)(&spec, &sizes)?;
+                println!("{} {:.3} {:.3}", spec.name, to_um(cell.width), to_um(cell.height));
+            }
+            Ok(())
+        }
+        other => Err(Error::new(format!("unknown command '{other}'\n{USAGE}"))),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("gecas: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,17 @@
+// gecas16__fill_2, written by gecas verilog
+`timescale 1ns / 1ps
+`celldefine
+module gecas16__fill_2 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+    
+);
+`ifdef USE_POWER_PINS
+  inout VGND;
+  inout VNB;
+  inout VPB;
+  inout VPWR;
+`endif
+endmodule
+`endcelldefine
