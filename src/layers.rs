@@ -132,6 +132,7 @@ impl Layer {
 
 /// The kit's layer map, read from its KLayout layer properties, which name
 /// every layer as `name.purpose - layer/datatype`.
+#[derive(Debug)]
 pub struct LayerMap {
     pub path: PathBuf,
     entries: HashMap<String, (u16, u16)>,

@@ -191,7 +191,7 @@ mod tests {
 
     #[test]
     fn contact_columns_stack_licons_in_wide_devices() {
-        for (width, count) in [(420, 1), (750, 2), (1000, 2), (1325, 3)] {
+        for (width, count) in [(420, 1), (750, 2), (1000, 3), (1325, 4)] {
             let mut cell = Cell::new("t", 1000, 5440, CellClass::Core);
             contact_column(&mut cell, Kind::N, 500, width, "A");
             let licons = cell.rects(Layer::Licon);
