@@ -19,6 +19,7 @@ commands:
   site        write build/lef/gecas16.lef
   uniform     print the uniform-start width vector of each cell
   cells       list the library's cells with their size
+  shapes      print each cell's drawn rectangles as 'layer/datatype x0 y0 x1 y1' in nm
 
 options:
   --all          every cell of the library (the default when no cell is named)
@@ -169,6 +170,19 @@ fn run(args: &[String]) -> Result<()> {
         "uniform" => {
             for spec in selected(&options)?.iter().filter(|s| s.sized()) {
                 print!("# {}: uniform start\n{}", spec.name, Sizes::uniform(spec).to_toml(spec));
+            }
+            Ok(())
+        }
+        "shapes" => {
+            for spec in selected(&options)? {
+                let sizes = load_sizes(&spec, &options)?;
+                let cell = (spec.draw)(&spec, &sizes)?;
+                println!("cell {} {} {}", spec.name, cell.width, cell.height);
+                for shape in &cell.shapes {
+                    let (layer, datatype) = shape.layer.gds();
+                    let r = shape.rect;
+                    println!("{layer}/{datatype} {} {} {} {}", r.x0, r.y0, r.x1, r.y1);
+                }
             }
             Ok(())
         }

@@ -1,0 +1,133 @@
+// Bad input to gecas
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn gecas(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_gecas"))
+        .args(args)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .env("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
+        .output()
+        .expect("gecas runs")
+}
+
+/// A fresh output folder under the build tree, named after the test.
+fn scratch(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/test-output").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+fn files_under(dir: &Path) -> usize {
+    match std::fs::read_dir(dir) {
+        Err(_) => 0,
+        Ok(entries) => entries
+            .map(|e| {
+                let path = e.unwrap().path();
+                if path.is_dir() {
+                    files_under(&path)
+                } else {
+                    1
+                }
+            })
+            .sum(),
+    }
+}
+
+/// Draws the latch with one case's width vector and expects a refusal that
+/// names the file and the entry, with nothing written.
+fn refused(case: &str, command: &str, expected: &[&str]) {
+    let out = scratch(&format!("{case}-{command}"));
+    let sizes = format!("tests/cases/{case}");
+    println!("case {case}, gecas {command}");
+    let result = gecas(&[command, "gecas16__fill_1", "gecas16__c2lat_1", "--sizes", &sizes, "--build", out.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success(), "{case}: gecas accepted it");
+    let file = format!("{sizes}/gecas16__c2lat_1.toml");
+    assert!(stderr.contains(&file), "{case}: message does not name {file}: {stderr}");
+    for text in expected {
+        assert!(stderr.contains(text), "{case}: message lacks '{text}': {stderr}");
+    }
+    assert_eq!(files_under(&out), 0, "{case}: files were written");
+}
+
+#[test]
+fn width_below_the_least_width() {
+    refused("sizes_below_min", "draw", &["[clock_n]", "0.415 um is below the least width 0.42 um"]);
+}
+
+#[test]
+fn nfet_past_the_footprint() {
+    refused("sizes_beyond_nfet", "draw", &["[data_n]", "does not fit the footprint", "at most 1.325 um"]);
+}
+
+#[test]
+fn pfet_past_the_footprint() {
+    refused("sizes_beyond_pfet", "draw", &["[data_p]", "does not fit the footprint", "at most 1.96 um"]);
+}
+
+#[test]
+fn unknown_device_group() {
+    refused("sizes_unknown_group", "draw", &["unknown device group [keeper_p]"]);
+}
+
+#[test]
+fn missing_device_group() {
+    refused("sizes_missing_group", "draw", &["[clock_n] is missing"]);
+}
+
+#[test]
+fn garbled_file() {
+    refused("sizes_garbled", "draw", &["not valid TOML"]);
+}
+
+#[test]
+fn width_off_the_grid() {
+    refused("sizes_off_grid", "draw", &["[clock_p]", "off the 0.005 um grid"]);
+}
+
+#[test]
+fn hvt_on_an_nfet() {
+    refused("sizes_hvt_nfet", "draw", &["[clock_n]", "pfet groups only"]);
+}
+
+#[test]
+fn mixed_pfet_flavours() {
+    refused("sizes_mixed_flavour", "draw", &["diffusion break"]);
+}
+
+#[test]
+fn width_given_as_text() {
+    refused("sizes_text_width", "draw", &["[data_p]", "must be a number"]);
+}
+
+#[test]
+fn schematic_refuses_too() {
+    refused("sizes_below_min", "schematic", &["[clock_n]"]);
+}
+
+#[test]
+fn widest_fingers_are_drawn() {
+    let out = scratch("widest");
+    let result = gecas(&["draw", "gecas16__c2lat_1", "gecas16__c2lat_2", "--sizes", "tests/cases/sizes_widest", "--build", out.to_str().unwrap()]);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert_eq!(files_under(&out), 6);
+}
+
+#[test]
+fn kit_that_is_not_installed() {
+    let out = scratch("nokit");
+    let result = gecas(&["draw", "--kit", "nokit", "--build", out.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    assert!(stderr.contains("kit 'nokit' is not installed"), "{stderr}");
+    assert_eq!(files_under(&out), 0);
+}
+
+#[test]
+fn unknown_cell() {
+    let result = gecas(&["draw", "gecas16__nokit_1"]);
+    assert!(!result.status.success());
+    assert!(String::from_utf8_lossy(&result.stderr).contains("unknown cell 'gecas16__nokit_1'"));
+}
