@@ -5,6 +5,8 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 BUILD ?= build
 SIZES ?= sizes
+# Set to .ci/timed to print each step's wall and CPU time
+TIMED ?=
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
@@ -15,27 +17,28 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs)
 all: views
 
 $(GECAS): $(SOURCES)
-	cargo build --release --locked
+	$(TIMED) cargo build --release --locked
 
 # Draw, schematics, abstracts and models of every cell
 views: $(GECAS)
-	$(GECAS) draw --build $(BUILD) --sizes $(SIZES)
+	$(TIMED) $(GECAS) draw --build $(BUILD) --sizes $(SIZES)
 	$(GECAS) site --build $(BUILD)
 	$(GECAS) schematic --build $(BUILD) --sizes $(SIZES)
 	$(GECAS) verilog --build $(BUILD)
 
 # Unit tests and the writers' readback
 test: $(GECAS)
-	cargo test --release --locked
-	$(PYTHON_EXE) tests/readback.py
+	$(TIMED) cargo test --release --locked
+	$(TIMED) $(PYTHON_EXE) tests/readback.py
+	$(PYTHON_EXE) tests/readback.py --self-test
 
 # The latches at the widest fingers that their footprints hold
 widest: $(GECAS)
-	$(MAKE) views BUILD=build/widest SIZES=tests/cases/sizes_widest
-	$(SIGNOFF) run signoff/gecas.toml -D views=build/widest --only drc,lvs,abutment,lef --out build/signoff/widest
+	$(TIMED) $(MAKE) views BUILD=build/widest SIZES=tests/cases/sizes_widest
+	$(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/widest --only drc,lvs,abutment,lef --out build/signoff/widest
 
 check: test views widest
-	$(SIGNOFF) run signoff/gecas.toml
+	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 

@@ -20,6 +20,8 @@ commands:
   uniform     print the uniform-start width vector of each cell
   cells       list the library's cells with their size
   shapes      print each cell's drawn rectangles as 'layer/datatype x0 y0 x1 y1' in nm
+  array       write build/gds/gecas16__array.gds, every cell placed in every
+              orientation, and build/gds/gecas16__array.shapes, its flat rectangles
 
 options:
   --all          every cell of the library (the default when no cell is named)
@@ -155,6 +157,46 @@ fn verilog(options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// Places every cell in all four orientations, two rows sharing a rail, as
+/// a check of the placement transforms against a GDS reader.
+fn array(options: &Options) -> Result<()> {
+    let specs = selected(options)?;
+    let mut drawn = Vec::new();
+    for spec in &specs {
+        let sizes = load_sizes(spec, options)?;
+        drawn.push((spec.draw)(spec, &sizes)?);
+    }
+    let name = format!("{}__array", cells::LIBRARY);
+    let mut top = geometry::Cell::new(&name, 0, 2 * template::CELL_HEIGHT, geometry::CellClass::Core);
+    let mut x = 0;
+    for cell in &drawn {
+        for (row, orients) in [(0, [geometry::Orient::N, geometry::Orient::FN]), (1, [geometry::Orient::FS, geometry::Orient::S])] {
+            let mut xr = x;
+            for orient in orients {
+                let label = format!("{}_{}_{}", cell.name, row, orient.name());
+                top.place(cell, &label, orient, geometry::Point::new(xr, row * template::CELL_HEIGHT));
+                xr += cell.width;
+            }
+        }
+        x += 2 * cell.width;
+    }
+    top.width = x;
+    let mut text = format!("cell {} {} {}\n", top.name, top.width, top.height);
+    for layer in layers::Layer::ALL {
+        let (l, d) = layer.gds();
+        for r in top.flat_rects(layer, &drawn) {
+            text.push_str(&format!("{l}/{d} {} {} {} {}\n", r.x0, r.y0, r.x1, r.y1));
+        }
+    }
+    let mut library: Vec<&geometry::Cell> = drawn.iter().collect();
+    library.insert(0, &top);
+    let gds_path = options.build.join("gds").join(format!("{name}.gds"));
+    let shapes_path = options.build.join("gds").join(format!("{name}.shapes"));
+    write_all(&[(gds_path.clone(), gds::write_library(&name, &library)), (shapes_path.clone(), text.into_bytes())])?;
+    println!("array {} {}", gds_path.display(), shapes_path.display());
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<()> {
     let options = parse_args(args)?;
     match options.command.as_str() {
@@ -186,6 +228,7 @@ fn run(args: &[String]) -> Result<()> {
             }
             Ok(())
         }
+        "array" => array(&options),
         "cells" => {
             for spec in selected(&options)? {
                 let sizes = if spec.sized() { Sizes::uniform(&spec) } else { Sizes::default() };

@@ -8,6 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+# Keep a failed import for the report
 try:
     import klayout.db as db
     KLAYOUT_ERROR = None
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GECAS = ROOT / "target" / "release" / "gecas"
 KIT = os.environ.get("PDK", "sky130A")
 
-# Layers Magic paints from its own types
+# Compare Magic only on its own paint
 MAGIC_LAYERS = {
     (65, 20): "diff",
     (65, 44): "tap",
@@ -31,7 +32,7 @@ MAGIC_LAYERS = {
     (64, 20): "nwell",
 }
 
-# Text layers the writers may use
+# Allow texts on label layers only
 LABEL_LAYERS = {(67, 5): "li1.label", (68, 5): "met1.label", (64, 5): "nwell.label", (64, 59): "pwell.label"}
 
 LI1 = (67, 20)
@@ -56,11 +57,12 @@ def gecas(*args):
     return result.stdout
 
 
-def drawn_shapes(cell):
-    """Rectangles in nm by (layer, datatype), as 'gecas shapes' prints them."""
-    lines = gecas("shapes", cell).splitlines()
+def drawn_shapes(cell, text=None):
+    lines = (gecas("shapes", cell) if text is None else text).splitlines()
     if not lines or lines[0].split()[:2] != ["cell", cell]:
         raise Failure(f"gecas shapes {cell}: first line is not 'cell {cell} ...'")
+
+    # Parse rectangles in nm by layer
     shapes = {}
     for number, line in enumerate(lines[1:], start=2):
         try:
@@ -89,7 +91,10 @@ def read_gds(path):
     if not path.is_file():
         raise Failure(f"{path.name} was not written")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Failure(f"{path.name} cannot be read: {error}")
     return layout
 
 
@@ -101,7 +106,7 @@ def top_cell(layout):
 
 
 def units_per_nm(layout):
-    """Database units in one nm; the drawn shapes are scaled by it."""
+    # Trust the file's UNITS record, not the kit's usual 1 nm
     units = round(0.001 / layout.dbu)
     if units < 1 or abs(units * layout.dbu - 0.001) > 1e-12:
         raise Failure(f"database unit {layout.dbu} um does not divide 1 nm")
@@ -113,17 +118,18 @@ def layer_indexes(layout):
 
 
 def polygons(top, index):
-    """Merged region of one layer under top; texts left out."""
+    # Leave out texts, which KLayout's Region would count as not empty
     shapes = top.begin_shapes_rec(index)
     shapes.shape_flags = db.Shapes.SAll & ~db.Shapes.STexts
     return db.Region(shapes).merged()
 
 
 def compare(shapes, layout, keys):
-    """Mismatch messages for each layer whose readback differs from the drawn shapes."""
     top = top_cell(layout)
     scale = db.ICplxTrans(float(units_per_nm(layout)))
     indexes = layer_indexes(layout)
+
+    # XOR drawn and read back
     problems = []
     for key in sorted(keys):
         drawn = region(shapes.get(key, [])).transformed(scale)
@@ -138,17 +144,18 @@ def compare(shapes, layout, keys):
         extra = (read - drawn).area() * layout.dbu ** 2
         first = next(iter(difference.each())).bbox().to_dtype(layout.dbu)
         problems.append(
-            f"{layer_name(key)}: XOR {area:.4f} um2 (drawn not read back {missing:.4f}, read back not drawn {extra:.4f}), first box {first} um"
+            f"{layer_name(key)}: XOR {area:.4f} um2 (drawn not read back {missing:.4f},"
+            f" read back not drawn {extra:.4f}), first box {first} um"
         )
     return problems
 
 
 def texts(layout):
-    """Label strings by (layer, datatype) under the top cell."""
     top = top_cell(layout)
     found = {}
     for key, index in layer_indexes(layout).items():
-        strings = [it.shape().text_string for it in top.begin_shapes_rec(index).each() if it.shape().is_text()]
+        items = top.begin_shapes_rec(index).each()
+        strings = [item.shape().text_string for item in items if item.shape().is_text()]
         if strings:
             found[key] = strings
     return found
@@ -169,7 +176,7 @@ def check_klayout(cell, shapes, build):
     return problems
 
 
-def check_labels(cell, build):
+def check_labels(cell, shapes, build):
     layout = read_gds(build / "gds" / f"{cell}.gds")
 
     # Read pin names from the LEF
@@ -195,7 +202,7 @@ def check_labels(cell, build):
 
 
 def magic_gds(cell, mag):
-    """Layout that Magic writes from the cell's .mag view."""
+    # Find Magic, its rc file and the view
     if shutil.which("magic") is None:
         raise Failure("magic is not on PATH")
     if "PDK_ROOT" not in os.environ:
@@ -229,6 +236,25 @@ def check_magic(cell, shapes, build):
     return compare(shapes, layout, MAGIC_LAYERS.keys())
 
 
+def check_array(tally):
+    # Place every cell in every orientation
+    name = "gecas16__array"
+    with tempfile.TemporaryDirectory(prefix="readback-") as folder:
+        build = Path(folder)
+        try:
+            gecas("array", "--build", str(build))
+            shapes = drawn_shapes(name, (build / "gds" / f"{name}.shapes").read_text())
+            layout = read_gds(build / "gds" / f"{name}.gds")
+            if top_cell(layout).name != name:
+                raise Failure(f"top cell is {top_cell(layout).name}")
+
+            # Compare the flattened hierarchy
+            problems = compare(shapes, layout, shapes.keys())
+        except (Failure, RuntimeError, OSError) as error:
+            problems = [str(error)]
+    report(name, "placed", problems, tally)
+
+
 def report(cell, check, problems, tally):
     if problems:
         print(f"readback {cell} {check} FAILED", flush=True)
@@ -248,11 +274,7 @@ def run_checks(cells):
         "are derived by Magic on output and are not compared",
         flush=True,
     )
-    checks = (
-        ("klayout", lambda cell, shapes, build: check_klayout(cell, shapes, build)),
-        ("labels", lambda cell, shapes, build: check_labels(cell, build)),
-        ("magic", lambda cell, shapes, build: check_magic(cell, shapes, build)),
-    )
+    checks = (("klayout", check_klayout), ("labels", check_labels), ("magic", check_magic))
     for cell in cells:
         with tempfile.TemporaryDirectory(prefix="readback-") as folder:
             build = Path(folder)
@@ -270,7 +292,7 @@ def run_checks(cells):
             for check, function in checks:
                 try:
                     problems = function(cell, shapes, build)
-                except Failure as error:
+                except (Failure, RuntimeError, OSError) as error:
                     problems = [str(error)]
                 report(cell, check, problems, tally)
     return tally
@@ -284,7 +306,7 @@ def library_cells():
 
 
 def self_test(cells):
-    """Shows that compare() notices a removed or moved li1 rectangle."""
+    # Read back one unchanged cell
     cell = cells[0] if cells else "gecas16__c2lat_1"
     with tempfile.TemporaryDirectory(prefix="readback-") as folder:
         shapes = drawn_shapes(cell)
@@ -295,10 +317,8 @@ def self_test(cells):
 
     # Pick an li1 rectangle that no other covers
     boxes = shapes.get(LI1, [])
-    chosen = next(
-        (i for i, box in enumerate(boxes) if not (region([box]) - region(boxes[:i] + boxes[i + 1:])).is_empty()),
-        None,
-    )
+    own = (region([box]) - region(boxes[:index] + boxes[index + 1:]) for index, box in enumerate(boxes))
+    chosen = next((index for index, uncovered in enumerate(own) if not uncovered.is_empty()), None)
     if chosen is None:
         raise Failure(f"{cell} has no li1 rectangle of its own")
     x0, y0, x1, y1 = boxes[chosen]
@@ -319,7 +339,7 @@ def self_test(cells):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Read the GDS and Magic views back and compare them with the drawn shapes.")
+    parser = argparse.ArgumentParser(description="Compare the GDS and Magic views read back with the drawn shapes")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell of 'gecas cells')")
     parser.add_argument("--self-test", action="store_true", help="show that a changed li1 rectangle is noticed")
     args = parser.parse_args()
@@ -328,7 +348,7 @@ def main():
     if args.self_test:
         try:
             passed = self_test(args.cells)
-        except Failure as error:
+        except (Failure, RuntimeError, OSError) as error:
             print(f"self-test FAILED: {error}")
             passed = False
         print("self-test passed" if passed else "self-test failed")
@@ -342,6 +362,8 @@ def main():
         print("0 passed, 1 failed")
         return 1
     tally = run_checks(cells)
+    if not args.cells:
+        check_array(tally)
     print(f"{tally['passed']} passed, {tally['failed']} failed")
     return 1 if tally["failed"] else 0
 
