@@ -6,7 +6,7 @@ use crate::error::Result;
 use crate::geometry::{Cell, CellClass, Coord, Direction, PinUse, Rect};
 use crate::layers::Layer;
 use crate::sizes::Sizes;
-use crate::template::{frame, met1_track, site_centre, CELL_HEIGHT, NWELL_EDGE};
+use crate::template::{frame, met1_track, site_centre, NWELL_EDGE};
 
 const PORTS: &[&str] = &["D", "C", "CB", "VGND", "VNB", "VPB", "VPWR", "Y"];
 
@@ -123,7 +123,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
 
     // Hvt pull-up
     if sizes.all_hvt() {
-        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, CELL_HEIGHT));
+        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, HVTP_TOP));
     }
 
     for (name, direction) in [("D", Direction::Input), ("C", Direction::Input), ("CB", Direction::Input), ("Y", Direction::Output)] {

@@ -28,14 +28,18 @@ pub const PAD_SIDE: Coord = 50;
 pub const PAD_END: Coord = 80;
 
 /// Nfets grow up from this edge and pfets down from the other, so the gap
-/// between them keeps its poly contact rows at every width.
+/// between them keeps its poly contact rows at every width. The pfets stop
+/// 0.18 um below the hvt implant, which stops 0.19 um below the cell's top,
+/// so hvt cells in flipped rows keep the 0.38 um hvtp spacing.
 pub const NDIFF_BOTTOM: Coord = 270;
-pub const PDIFF_TOP: Coord = 5170;
+pub const HVTP_TOP: Coord = CELL_HEIGHT - 190;
+pub const PDIFF_TOP: Coord = HVTP_TOP - 180;
 
-/// Poly contact rows: nfet-only gates, shared gates, pfet-only gates.
+/// Poly contact rows: nfet-only gates, shared gates, pfet-only gates. A
+/// shared gate's bar passes between the other two rows' pads.
 pub const ROW_LOW: Coord = 1870;
-pub const ROW_MID: Coord = 2380;
-pub const ROW_HIGH: Coord = 2890;
+pub const ROW_MID: Coord = ROW_LOW + 460;
+pub const ROW_HIGH: Coord = ROW_MID + 460;
 
 /// Poly licon to diffusion (licon.14), and to p diffusion with its implant
 /// (licon.9 with psdm.5a).

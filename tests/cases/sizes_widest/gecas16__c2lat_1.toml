@@ -1,11 +1,11 @@
-# gecas16__c2lat_1 at the widest fingers that its footprint holds
+# gecas16__c2lat_1 at the widest fingers that its footprint holds, hvt pull-up
 [data_p]
 width = 1.96
-flavour = "standard"
+flavour = "hvt"
 
 [clock_p]
 width = 1.96
-flavour = "standard"
+flavour = "hvt"
 
 [clock_n]
 width = 1.325
