@@ -12,7 +12,7 @@ export PDK ?= sky130A
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs)
 
-.PHONY: all views test widest check clean
+.PHONY: all views committed test widest check clean
 
 all: views
 
@@ -26,6 +26,11 @@ views: $(GECAS)
 	$(GECAS) schematic --build $(BUILD) --sizes $(SIZES)
 	$(GECAS) verilog --build $(BUILD)
 
+# Copy the rebuilt abstracts and models over the committed ones
+committed: views
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/verilog/*.v verilog/
+
 # Unit tests and the writers' readback
 test: $(GECAS)
 	$(TIMED) cargo test --release --locked
@@ -38,6 +43,7 @@ widest: $(GECAS)
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/widest --only drc,lvs,abutment,lef --out build/signoff/widest
 
 check: test views widest
+	$(TIMED) tests/read_views.sh
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending

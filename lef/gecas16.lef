@@ -1,5 +1,5 @@
+# Written by gecas site
 VERSION 5.7 ;
-NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 SITE gecas16

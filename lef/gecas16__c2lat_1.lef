@@ -1,5 +1,5 @@
+# Written by gecas draw
 VERSION 5.7 ;
-NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 MACRO gecas16__c2lat_1
@@ -14,9 +14,9 @@ MACRO gecas16__c2lat_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.215 0.775 2.545 ;
-        RECT 0.605 2.085 0.775 2.215 ;
-        RECT 0.605 2.545 0.775 2.715 ;
+        RECT 0.525 2.165 0.775 2.495 ;
+        RECT 0.605 2.085 0.775 2.165 ;
+        RECT 0.605 2.495 0.775 2.665 ;
     END
   END D
   PIN C
@@ -24,7 +24,7 @@ MACRO gecas16__c2lat_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.725 1.235 3.315 ;
+        RECT 1.065 2.625 1.235 3.315 ;
     END
   END C
   PIN CB
@@ -68,7 +68,7 @@ MACRO gecas16__c2lat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 4.795 0.540 5.340 ;
+        RECT 0.370 4.695 0.540 5.340 ;
       LAYER met1 ;
         RECT 0.000 4.960 1.840 5.920 ;
     END
@@ -78,7 +78,7 @@ MACRO gecas16__c2lat_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.405 0.315 1.695 5.125 ;
+        RECT 1.405 0.315 1.695 5.025 ;
     END
   END Y
 END gecas16__c2lat_1

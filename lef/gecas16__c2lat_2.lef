@@ -1,5 +1,5 @@
+# Written by gecas draw
 VERSION 5.7 ;
-NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 MACRO gecas16__c2lat_2
@@ -14,9 +14,9 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.215 0.775 2.545 ;
-        RECT 0.605 2.085 0.775 2.215 ;
-        RECT 0.605 2.545 0.775 2.715 ;
+        RECT 0.525 2.165 0.775 2.495 ;
+        RECT 0.605 2.085 0.775 2.165 ;
+        RECT 0.605 2.495 0.775 2.665 ;
     END
   END D
   PIN C
@@ -24,7 +24,7 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.725 1.235 3.315 ;
+        RECT 1.065 2.625 1.235 3.315 ;
     END
   END C
   PIN CB
@@ -69,8 +69,8 @@ MACRO gecas16__c2lat_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 4.795 0.540 5.340 ;
-        RECT 2.680 4.795 2.850 5.340 ;
+        RECT 0.370 4.695 0.540 5.340 ;
+        RECT 2.680 4.695 2.850 5.340 ;
       LAYER met1 ;
         RECT 0.000 4.960 3.220 5.920 ;
     END
@@ -80,7 +80,7 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.315 1.695 5.125 ;
+        RECT 1.525 0.315 1.695 5.025 ;
     END
   END Y
 END gecas16__c2lat_2

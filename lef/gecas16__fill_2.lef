@@ -1,5 +1,5 @@
+# Written by gecas draw
 VERSION 5.7 ;
-NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 MACRO gecas16__fill_2

@@ -6,7 +6,7 @@ use crate::geometry::{to_um, Cell, PinUse, Rect, Region};
 use crate::layers::Layer;
 use crate::template::{CELL_HEIGHT, SITE_NAME, SITE_WIDTH};
 
-const HEADER: &str = "VERSION 5.7 ;\nNOWIREEXTENSIONATPIN ON ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"[]\" ;\n";
+const HEADER: &str = "VERSION 5.7 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"[]\" ;\n";
 
 fn rect(r: &Rect) -> String {
     format!("RECT {:.3} {:.3} {:.3} {:.3} ;", to_um(r.x0), to_um(r.y0), to_um(r.x1), to_um(r.y1))
@@ -14,7 +14,8 @@ fn rect(r: &Rect) -> String {
 
 /// The site that every row cell is drawn on.
 pub fn write_site() -> String {
-    let mut out = String::from(HEADER);
+    let mut out = String::from("# Written by gecas site\n");
+    out.push_str(HEADER);
     out.push_str(&format!(
         "SITE {SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {:.3} BY {:.3} ;\nEND {SITE_NAME}\n\nEND LIBRARY\n",
         to_um(SITE_WIDTH),
@@ -44,7 +45,8 @@ fn pin_shapes(cell: &Cell, name: &str) -> Vec<(&'static str, Region)> {
 /// Writes a cell's abstract: its pins in the schematic's order and every
 /// other li1 and met1 shape as an obstruction.
 pub fn write_macro(cell: &Cell, ports: &[&str]) -> String {
-    let mut out = String::from(HEADER);
+    let mut out = String::from("# Written by gecas draw\n");
+    out.push_str(HEADER);
     let name = &cell.name;
     out.push_str(&format!("MACRO {name}\n"));
     out.push_str(&format!("  CLASS {} ;\n", cell.class.lef()));
