@@ -73,3 +73,67 @@ fn check_header(spec: &CellSpec, path: &Path, template: &str) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells;
+    use crate::sizes::{Flavour, Sizes};
+
+    const LATCH: &str = ".subckt gecas16__c2lat_1 D C CB VGND VNB VPB VPWR Y\n\
+        XP1 p D VPWR VPB {pfet_data_p} w={w_data_p} l=0.15\n\
+        XP2 Y C p VPB {pfet_clock_p} w={w_clock_p} l=0.15\n\
+        XN2 Y CB n VNB sky130_fd_pr__nfet_01v8 w={w_clock_n} l=0.15\n\
+        XN1 n D VGND VNB sky130_fd_pr__nfet_01v8 w={w_data_n} l=0.15\n.ends\n";
+
+    fn latch() -> CellSpec {
+        cells::find("gecas16__c2lat_1").unwrap()
+    }
+
+    #[test]
+    fn widths_and_models_are_filled_in() {
+        let spec = latch();
+        let mut sizes = Sizes::uniform(&spec);
+        sizes.entries.get_mut("clock_n").unwrap().width = 1325;
+        for group in ["data_p", "clock_p"] {
+            sizes.entries.get_mut(group).unwrap().flavour = Flavour::Hvt;
+        }
+        let text = fill(&spec, &sizes, Path::new("t.sp.in"), LATCH).unwrap();
+        assert!(text.contains("XN2 Y CB n VNB sky130_fd_pr__nfet_01v8 w=1.325 l=0.15"), "{text}");
+        assert!(text.contains("XP2 Y C p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"), "{text}");
+        assert!(!text.contains('{'));
+    }
+
+    #[test]
+    fn an_unknown_symbol_names_the_line() {
+        let text = LATCH.replace("{w_clock_n}", "{w_clock_x}");
+        let err = fill(&latch(), &Sizes::uniform(&latch()), Path::new("t.sp.in"), &text).unwrap_err();
+        assert!(err.to_string().contains("t.sp.in:4: unknown symbol {w_clock_x}"), "{err}");
+    }
+
+    #[test]
+    fn an_nfet_group_has_no_pfet_model() {
+        let text = LATCH.replace("sky130_fd_pr__nfet_01v8 w={w_clock_n}", "{pfet_clock_n} w={w_clock_n}");
+        assert!(fill(&latch(), &Sizes::uniform(&latch()), Path::new("t.sp.in"), &text).is_err());
+    }
+
+    #[test]
+    fn ports_out_of_order_are_refused() {
+        let text = LATCH.replace("D C CB VGND", "C D CB VGND");
+        let err = fill(&latch(), &Sizes::uniform(&latch()), Path::new("t.sp.in"), &text).unwrap_err();
+        assert!(err.to_string().contains("the library's order"), "{err}");
+    }
+
+    #[test]
+    fn a_group_without_a_symbol_is_refused() {
+        let text = LATCH.replace("w={w_data_n}", "w=0.42");
+        let err = fill(&latch(), &Sizes::uniform(&latch()), Path::new("t.sp.in"), &text).unwrap_err();
+        assert!(err.to_string().contains("data_n has no {w_data_n}"), "{err}");
+    }
+
+    #[test]
+    fn an_unclosed_brace_is_refused() {
+        let text = LATCH.replace("w={w_data_n}", "w={w_data_n");
+        assert!(fill(&latch(), &Sizes::uniform(&latch()), Path::new("t.sp.in"), &text).is_err());
+    }
+}
