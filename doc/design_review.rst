@@ -61,7 +61,8 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - Each version's stage delay is measured from the edge that opens the
        stage computing the NOR, and every version also reports its least
        passing half-period.
-     - The ``figure3`` bench with one stage delay checked by hand. Not built
+     - The ``figure3`` bench with one stage delay compared with a hand
+       calculation. Not built
        yet (``library:review:5``).
    * - 6
      - The DCVS XOR rises in 790 to 985 ps at ``ss_125C_1v60`` from the

@@ -9,6 +9,10 @@ use crate::template::SITE_NAME;
 /// Magic's sky130A database unit at magscale 1 2 is 5 nm.
 const MAG_UNIT: Coord = 5;
 
+/// Fixed modification time, the same as the GDS writer's (2000-01-01), so
+/// rebuilt files are identical. Magic asks for a rewrite of a zero one.
+const TIMESTAMP: u64 = 946_684_800;
+
 fn region(cell: &Cell, layer: Layer) -> Region {
     Region::new(&cell.rects(layer))
 }
@@ -73,7 +77,7 @@ fn port_class(direction: Direction, pin_use: PinUse) -> &'static str {
 /// Writes the cell as a Magic layout for the sky130A technology.
 pub fn write(cell: &Cell, ports: &[&str]) -> String {
     let mut out = String::new();
-    out.push_str("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
+    out.push_str(&format!("magic\ntech sky130A\nmagscale 1 2\ntimestamp {TIMESTAMP}\n"));
     let mut paint_layers = paint(cell);
 
     // A pwell patch carries the body label, as in the kit's cells

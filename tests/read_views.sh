@@ -41,6 +41,18 @@ fi
 openroad -no_init -exit "$work/lef.tcl" > "$work/openroad.log" 2>&1
 judge "openroad LEF" $? "$work/openroad.log"
 
+# Load the layouts in Magic
+{
+    for cell in $cells; do echo "load $PWD/$BUILD/mag/$cell.mag"; done
+    echo "quit -noprompt"
+} > "$work/mag.tcl"
+(cd "$work" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" mag.tcl > magic.log 2>&1)
+status=$?
+grep -c "read from path" "$work/magic.log" | grep -qx "$(echo $cells | wc -w)" || status=1
+# Magic warns of the machine's open-file limit at every start, whatever it loads
+grep -v "RLIMIT_NOFILE" "$work/magic.log" > "$work/magic.own.log"
+judge "magic layouts" $status "$work/magic.own.log"
+
 # Read the models in Yosys and Icarus, with and without supplies
 models=$(for cell in $cells; do echo "verilog/$cell.v"; done)
 yosys -q -p "read_verilog $(echo $models); hierarchy; read_verilog -overwrite -DUSE_POWER_PINS $(echo $models); hierarchy" > "$work/yosys.log" 2>&1

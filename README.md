@@ -45,7 +45,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Yosys, Icarus Verilog and ngspice, signs off both latches at their widest fingers (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off both latches at their widest fingers (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -92,7 +92,7 @@ Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, 
 |---|---|
 | `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, and every bad input of `tests/cases/` |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
-| `tests/read_views.sh` | the LEF in OpenROAD, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
+| `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `make widest` | DRC, LVS, abutment and LEF of both latches at their widest fingers, `c2lat_1` with an hvt pull-up |
 | `signoff run` | the library's sign-off, with the planted fault below |
 
