@@ -60,7 +60,7 @@ impl Stream {
     fn text(&mut self, kind: u16, text: &str) {
         let mut data = text.as_bytes().to_vec();
         // Strings are padded to an even length
-        if data.len() % 2 == 1 {
+        if !data.len().is_multiple_of(2) {
             data.push(0);
         }
         self.record(kind, &data);
@@ -175,7 +175,7 @@ mod tests {
         let mut at = 0;
         while at < bytes.len() {
             let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
-            assert!(length >= 4 && length % 2 == 0);
+            assert!(length >= 4 && length.is_multiple_of(2));
             at += length;
         }
         assert_eq!(at, bytes.len());

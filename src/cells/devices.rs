@@ -107,7 +107,7 @@ pub fn device_diffusion(cell: &mut Cell, kind: Kind, gate: Coord, contact: Coord
 /// A column of licons in a diffusion of the given width, with li1 over it.
 /// Returns the li1 rectangle.
 pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: &str) -> Rect {
-    let (y0, y1) = kind.span(width);
+    let (y0, _) = kind.span(width);
     let count = ((width - 2 * DIFF_SIDE_ENCLOSURE + LICON) / (2 * LICON)).max(1);
     let stack = (2 * count - 1) * LICON;
     let first = snap_down(y0 + (width - stack) / 2);
@@ -115,7 +115,6 @@ pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: 
         let bottom = first + 2 * LICON * i;
         cell.add(Layer::Licon, Rect::new(x - LICON / 2, bottom, x + LICON / 2, bottom + LICON));
     }
-    let _ = y1;
     let li = Rect::new(x - LICON / 2, first - LI_ENCLOSURE, x + LICON / 2, first + stack + LI_ENCLOSURE);
     cell.add_net(Layer::Li1, li, net);
     li
