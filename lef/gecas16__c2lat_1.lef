@@ -15,8 +15,8 @@ MACRO gecas16__c2lat_1
     PORT
       LAYER li1 ;
         RECT 0.525 2.165 0.775 2.495 ;
-        RECT 0.605 2.085 0.775 2.165 ;
-        RECT 0.605 2.495 0.775 2.665 ;
+        RECT 0.605 2.125 0.775 2.165 ;
+        RECT 0.605 2.495 0.775 2.635 ;
     END
   END D
   PIN C

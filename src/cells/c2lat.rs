@@ -113,8 +113,9 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     }
     npc_band(&mut cell);
 
-    // Pins
-    pin_stripe(&mut cell, site_centre(1), met1_track(6) - 125, d_li.y1 + 170, "D");
+    // Pins, each reaching two met1 tracks
+    debug_assert!(d_li.y0 >= met1_track(6) - LICON / 2 && d_li.y1 <= met1_track(7) + LICON / 2);
+    pin_stripe(&mut cell, site_centre(1), met1_track(6) - LICON / 2, met1_track(7) + LICON / 2, "D");
     pin_stripe(&mut cell, c_li.centre().x, c_li.y0, met1_track(9) + LICON / 2, "C");
     pin_stripe(&mut cell, cb_li.centre().x, met1_track(4) - LICON / 2, cb_li.y1, "CB");
     let y_pin = site_centre(3);
