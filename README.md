@@ -110,16 +110,16 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 10.1 | 26.5 |
-| Unit tests and readback | (in the above) | 3.4 | 5.5 |
-| Draw, schematics, view reading | 3 | 3.9 | 3.9 |
-| Widest fingers sign-off | | 4.4 | 12.4 |
-| `signoff run`, whole, with the fault | 50 | 10.7 | 36.4 |
+| Install and build | 6 | 12.4 | 31.7 |
+| Unit tests and readback | (in the above) | 4.6 | 7.7 |
+| Draw, schematics, view reading | 3 | 4.8 | 4.7 |
+| Widest fingers sign-off | | 5.2 | 15.2 |
+| `signoff run`, whole, with the fault | 50 | 11.3 | 36.8 |
 | Characterisation, 2 corners | 45 | not built yet | |
 | Row netlist test, place and route | 5 | not built yet | |
-| Whole `.ci/run` | 109 | 32.8 | 85.0 |
+| Whole `.ci/run` | 109 | 38.6 | 96.4 |
 
-The figures come from `.ci/run` on a clean clone of commit e1fbdb7, with an empty HOME, on this project's 8-core machine. The whole run used 1.4 CPU-minutes, so it fits a 2-core machine with a wide margin. The characterisation and the row, which hold most of the plan, are still to come.
+The figures come from `.ci/run` on a clean clone of commit 83a24ad, with an empty HOME, on this project's 8-core machine. The whole run used 1.6 CPU-minutes, so it fits a 2-core machine with a wide margin. The characterisation and the row, which hold most of the plan, are still to come.
 
 ## Packages
 
