@@ -77,6 +77,12 @@ fn load_sizes(spec: &CellSpec, options: &Options) -> Result<Sizes> {
     Sizes::load(spec, &options.sizes.join(format!("{}.toml", spec.name)))
 }
 
+/// Draws one cell from its committed width vector.
+fn drawn(spec: &CellSpec, options: &Options) -> Result<geometry::Cell> {
+    let sizes = load_sizes(spec, options)?;
+    (spec.draw)(spec, &sizes)
+}
+
 fn pdk_root() -> Result<PathBuf> {
     std::env::var_os("PDK_ROOT")
         .map(PathBuf::from)
@@ -103,8 +109,7 @@ fn draw(options: &Options) -> Result<()> {
     let mut files = Vec::new();
     let mut lines = Vec::new();
     for spec in &specs {
-        let sizes = load_sizes(spec, options)?;
-        let cell = (spec.draw)(spec, &sizes)?;
+        let cell = drawn(spec, options)?;
         for shape in &cell.shapes {
             if !shape.rect.on_grid(geometry::GRID) {
                 return Err(Error::new(format!("{}: {:?} at {:?} is off the 5 nm grid", spec.name, shape.layer, shape.rect)));
@@ -161,15 +166,11 @@ fn verilog(options: &Options) -> Result<()> {
 /// a check of the placement transforms against a GDS reader.
 fn array(options: &Options) -> Result<()> {
     let specs = selected(options)?;
-    let mut drawn = Vec::new();
-    for spec in &specs {
-        let sizes = load_sizes(spec, options)?;
-        drawn.push((spec.draw)(spec, &sizes)?);
-    }
+    let placed: Vec<geometry::Cell> = specs.iter().map(|spec| drawn(spec, options)).collect::<Result<_>>()?;
     let name = format!("{}__array", cells::LIBRARY);
     let mut top = geometry::Cell::new(&name, 0, 2 * template::CELL_HEIGHT, geometry::CellClass::Core);
     let mut x = 0;
-    for cell in &drawn {
+    for cell in &placed {
         for (row, orients) in [(0, [geometry::Orient::N, geometry::Orient::FN]), (1, [geometry::Orient::FS, geometry::Orient::S])] {
             let mut xr = x;
             for orient in orients {
@@ -184,11 +185,11 @@ fn array(options: &Options) -> Result<()> {
     let mut text = format!("cell {} {} {}\n", top.name, top.width, top.height);
     for layer in layers::Layer::ALL {
         let (l, d) = layer.gds();
-        for r in top.flat_rects(layer, &drawn) {
+        for r in top.flat_rects(layer, &placed) {
             text.push_str(&format!("{l}/{d} {} {} {} {}\n", r.x0, r.y0, r.x1, r.y1));
         }
     }
-    let mut library: Vec<&geometry::Cell> = drawn.iter().collect();
+    let mut library: Vec<&geometry::Cell> = placed.iter().collect();
     library.insert(0, &top);
     let gds_path = options.build.join("gds").join(format!("{name}.gds"));
     let shapes_path = options.build.join("gds").join(format!("{name}.shapes"));
@@ -217,8 +218,7 @@ fn run(args: &[String]) -> Result<()> {
         }
         "shapes" => {
             for spec in selected(&options)? {
-                let sizes = load_sizes(&spec, &options)?;
-                let cell = (spec.draw)(&spec, &sizes)?;
+                let cell = drawn(&spec, &options)?;
                 println!("cell {} {} {}", spec.name, cell.width, cell.height);
                 for shape in &cell.shapes {
                     let (layer, datatype) = shape.layer.gds();

@@ -1,6 +1,6 @@
 // Filler
 
-use super::{CellSpec, LIBRARY};
+use super::CellSpec;
 use crate::error::Result;
 use crate::geometry::{Cell, CellClass};
 use crate::sizes::Sizes;
@@ -17,7 +17,6 @@ pub fn spec(sites: i64) -> CellSpec {
         4 => "gecas16__fill_4",
         _ => "gecas16__fill_8",
     };
-    debug_assert!(name.starts_with(LIBRARY));
     CellSpec { name, ports: PORTS, groups: &[], draw }
 }
 
