@@ -25,12 +25,12 @@ pub const IMPLANT_OVERHANG: Coord = 190;
 pub const RAIL_MCON_INSET: Coord = 100;
 
 /// Centre of site column k, where li1 pins and routing tracks lie.
-pub fn site_centre(k: i64) -> Coord {
+pub const fn site_centre(k: i64) -> Coord {
     SITE_WIDTH / 2 + SITE_WIDTH * k
 }
 
 /// Horizontal met1 routing tracks.
-pub fn met1_track(j: i64) -> Coord {
+pub const fn met1_track(j: i64) -> Coord {
     TRACK_PITCH / 2 + TRACK_PITCH * j
 }
 

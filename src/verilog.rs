@@ -47,8 +47,17 @@ fn is_output(port: &str) -> bool {
 }
 
 fn body(name: &str) -> String {
+    let latch = |inputs: &str, function: &str| {
+        format!("  reg Y;\n\n  // Open while C is low\n  always @({inputs} or C)\n    if (!C) Y = {function};\n")
+    };
     if name.starts_with("gecas16__c2lat") {
-        return "  reg Y;\n\n  // Open while C is low\n  always @(D or C)\n    if (!C) Y = !D;\n".to_string();
+        return latch("D", "!D");
+    }
+    if name.starts_with("gecas16__c2nand2") {
+        return latch("A or B", "!(A & B)");
+    }
+    if name.starts_with("gecas16__c2nor2") {
+        return latch("A or B", "!(A | B)");
     }
     String::new()
 }

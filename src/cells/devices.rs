@@ -2,7 +2,7 @@
 
 use crate::geometry::{Cell, Coord, Rect, GRID};
 use crate::layers::Layer;
-use crate::template::{CELL_HEIGHT, RAIL_MCON_INSET};
+use crate::template::{met1_track, CELL_HEIGHT, RAIL_MCON_INSET};
 
 pub const LICON: Coord = 170;
 pub const GATE_LENGTH: Coord = 150;
@@ -52,6 +52,34 @@ pub const PFET_MAX: Coord = PDIFF_TOP - (ROW_HIGH + LICON / 2 + PC_TO_PDIFF);
 
 /// Least device width: the kit's combined models have no nfet_01v8 bin below it.
 pub const WIDTH_MIN: Coord = 420;
+
+/// Gate centre to the centre of a diffusion licon (licon.11).
+pub const GATE_TO_CONTACT: Coord = HALF_GATE + 55 + LICON / 2;
+
+/// Diffusion beyond a licon's centre at the end of a strip.
+pub const CONTACT_END: Coord = LICON / 2 + DIFF_END_ENCLOSURE;
+
+/// Poly to diffusion (poly.4) and li1 spacing (li.3).
+pub const POLY_TO_DIFF: Coord = 75;
+pub const LI_SPACING: Coord = 170;
+
+/// Contact columns beside the pads keep their li1 clear of the ROW_LOW pads
+/// below them and of the ROW_HIGH pads and pins (up to met1 track 8) above.
+pub const N_CONTACT_TOP: Coord = ROW_LOW - LICON / 2 - PAD_END - LI_SPACING;
+pub const P_CONTACT_BOTTOM: Coord = met1_track(8) + LICON / 2 + LI_SPACING;
+
+/// Li1 bands that tie two contacts of one node past a third contact of the
+/// strip, just inside the contact limits. The contact that they pass keeps
+/// 0.17 um away.
+pub const N_TIE: (Coord, Coord) = (N_CONTACT_TOP - LICON, N_CONTACT_TOP);
+pub const P_TIE: (Coord, Coord) = (P_CONTACT_BOTTOM, P_CONTACT_BOTTOM + LICON);
+
+/// Least met1 width (m1.1).
+pub const MET1_WIDTH: Coord = 140;
+
+/// Met1 enclosure of an mcon along a wire and across it (m1.4, m1.5).
+pub const MET1_END: Coord = 60;
+pub const MET1_SIDE: Coord = 30;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
@@ -104,13 +132,66 @@ pub fn device_diffusion(cell: &mut Cell, kind: Kind, gate: Coord, contact: Coord
     }
 }
 
+/// One stop along a diffusion strip, read from left to right.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Stop {
+    /// A contacted node at x.
+    Contact(Coord),
+    /// A gate at x over a device of the given width.
+    Gate(Coord, Coord),
+}
+
+/// Draws the diffusion of a strip that starts and ends with a contact. Each
+/// device reaches 0.25 um past its gate into an open node (poly.7), and to
+/// the end of a contact, stopping 0.075 um short of the gate beyond it, so
+/// that a wider neighbour keeps its spacing to the narrower device's poly.
+pub fn strip(cell: &mut Cell, kind: Kind, stops: &[Stop]) {
+    let at = |i: isize| -> Option<Stop> { usize::try_from(i).ok().and_then(|i| stops.get(i).copied()) };
+    for (i, stop) in stops.iter().enumerate() {
+        let Stop::Gate(x, width) = *stop else { continue };
+        let i = i as isize;
+        let reach = |side: isize| -> Coord {
+            match at(i + side) {
+                Some(Stop::Contact(c)) => {
+                    let end = c + side as Coord * CONTACT_END;
+                    match at(i + 2 * side) {
+                        Some(Stop::Gate(g, _)) if side < 0 => end.max(g + HALF_GATE + POLY_TO_DIFF),
+                        Some(Stop::Gate(g, _)) => end.min(g - HALF_GATE - POLY_TO_DIFF),
+                        _ => end,
+                    }
+                }
+                _ => x + side as Coord * (HALF_GATE + SD_EXTENSION),
+            }
+        };
+        diffusion(cell, kind, reach(-1), reach(1), width);
+    }
+}
+
 /// A column of licons in a diffusion of the given width, with li1 over it.
 /// Returns the li1 rectangle.
 pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: &str) -> Rect {
-    let (y0, _) = kind.span(width);
-    let count = ((width - 2 * DIFF_SIDE_ENCLOSURE + LICON) / (2 * LICON)).max(1);
+    contact_column_within(cell, kind, x, width, net, Coord::MIN, Coord::MAX)
+}
+
+/// A contact column whose li1 stays between `floor` and `ceiling`, so it
+/// clears the pads, pins and ties beside it. The licons that fit are centred
+/// in what is left of the diffusion.
+pub fn contact_column_within(
+    cell: &mut Cell,
+    kind: Kind,
+    x: Coord,
+    width: Coord,
+    net: &str,
+    floor: Coord,
+    ceiling: Coord,
+) -> Rect {
+    let (y0, y1) = kind.span(width);
+    let low = (y0 + DIFF_SIDE_ENCLOSURE).max(floor.saturating_add(LI_ENCLOSURE));
+    let high = (y1 - DIFF_SIDE_ENCLOSURE).min(ceiling.saturating_sub(LI_ENCLOSURE));
+    debug_assert!(high - low >= LICON, "no room for a licon at x = {x}");
+    let count = ((high - low + LICON) / (2 * LICON)).max(1);
     let stack = (2 * count - 1) * LICON;
-    let first = snap_down(y0 + (width - stack) / 2);
+    let first = snap_down(low + (high - low - stack) / 2);
     for i in 0..count {
         let bottom = first + 2 * LICON * i;
         cell.add(Layer::Licon, Rect::new(x - LICON / 2, bottom, x + LICON / 2, bottom + LICON));
@@ -122,11 +203,16 @@ pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: 
 
 /// A source contact strapped to its rail through li1 and one mcon.
 pub fn supply_contact(cell: &mut Cell, kind: Kind, x: Coord, width: Coord) {
+    supply_contact_within(cell, kind, x, width, Coord::MIN, Coord::MAX);
+}
+
+/// A supply contact whose column keeps between `floor` and `ceiling`.
+pub fn supply_contact_within(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, floor: Coord, ceiling: Coord) {
     let net = match kind {
         Kind::N => "VGND",
         Kind::P => "VPWR",
     };
-    let li = contact_column(cell, kind, x, width, net);
+    let li = contact_column_within(cell, kind, x, width, net, floor, ceiling);
     let (mcon, stub) = match kind {
         Kind::N => {
             let mcon = Rect::new(x - LICON / 2, RAIL_MCON_INSET, x + LICON / 2, RAIL_MCON_INSET + LICON);
@@ -163,6 +249,26 @@ pub fn poly_contact(cell: &mut Cell, x: Coord, y: Coord, pad_x0: Coord, pad_x1: 
     let li = Rect::new(x - LICON / 2, y - half, x + LICON / 2, y + half);
     cell.add_net(Layer::Li1, li, net);
     li
+}
+
+/// An mcon centred at (x, y). The li1 under it must cover it.
+pub fn mcon(cell: &mut Cell, x: Coord, y: Coord) -> Rect {
+    let rect = Rect::centred(x, y, LICON, LICON);
+    cell.add(Layer::Mcon, rect);
+    rect
+}
+
+/// A met1 wire along the track at y, from the mcon at x0 to the one at x1.
+pub fn met1_wire(cell: &mut Cell, x0: Coord, x1: Coord, y: Coord, net: &str) -> Rect {
+    let half = LICON / 2;
+    let rect = Rect::new(
+        x0.min(x1) - half - MET1_END,
+        y - half - MET1_SIDE,
+        x0.max(x1) + half + MET1_END,
+        y + half + MET1_SIDE,
+    );
+    cell.add_net(Layer::Met1, rect, net);
+    rect
 }
 
 /// Nitride poly cut over the contact rows, across the whole cell so that

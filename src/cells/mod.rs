@@ -1,5 +1,6 @@
 // Cell library
 
+pub mod c2gate;
 pub mod c2lat;
 pub mod devices;
 pub mod fill;
@@ -35,7 +36,9 @@ impl CellSpec {
 }
 
 pub fn library() -> Vec<CellSpec> {
-    let mut cells = vec![c2lat::spec(1), c2lat::spec(2), tap::spec()];
+    let mut cells = vec![c2lat::spec(1), c2lat::spec(2)];
+    cells.extend(c2gate::NAMES.map(c2gate::spec));
+    cells.push(tap::spec());
     for sites in fill::SIZES {
         cells.push(fill::spec(sites));
     }
