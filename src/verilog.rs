@@ -59,5 +59,9 @@ fn body(name: &str) -> String {
     if name.starts_with("gecas16__c2nor2") {
         return latch("A or B", "!(A | B)");
     }
+    if name.starts_with("gecas16__c2xor2") {
+        return "  reg X, X_N;\n\n  // Open while C is low\n  always @(A or B or C)\n    if (!C) begin\n      X = A ^ B;\n      X_N = !(A ^ B);\n    end\n"
+            .to_string();
+    }
     String::new()
 }

@@ -2,6 +2,7 @@
 
 pub mod c2gate;
 pub mod c2lat;
+pub mod c2xor;
 pub mod devices;
 pub mod fill;
 pub mod tap;
@@ -38,6 +39,7 @@ impl CellSpec {
 pub fn library() -> Vec<CellSpec> {
     let mut cells = vec![c2lat::spec(1), c2lat::spec(2)];
     cells.extend(c2gate::NAMES.map(c2gate::spec));
+    cells.extend(c2xor::NAMES.map(c2xor::spec));
     cells.push(tap::spec());
     for sites in fill::SIZES {
         cells.push(fill::spec(sites));
