@@ -37,7 +37,7 @@ test: $(GECAS)
 	$(TIMED) $(PYTHON_EXE) tests/readback.py
 	$(PYTHON_EXE) tests/readback.py --self-test
 
-# The latches at the widest fingers that their footprints hold
+# Every sized cell at the widest fingers that its footprint holds
 widest: $(GECAS)
 	$(TIMED) $(MAKE) views BUILD=build/widest SIZES=tests/cases/sizes_widest
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/widest --only drc,lvs,abutment,lef --out build/signoff/widest

@@ -44,7 +44,9 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
        ``fs_125C_1v60`` and ``ss_125C_1v60`` (locked limits), and the loop
        holds the XOR at ``fs_125C_1v60``.
      - The ``dcvs`` bench rows at those corners and the loop's corner-set
-       test. Not built yet (``library:review:3``).
+       test. Not built yet (``library:review:3``). The XOR cells that they
+       measure, ``c2xor2_1`` and ``c2xor2_2``, are drawn and signed off for
+       drc, lvs, pex, lef, original, abutment and logic.
    * - 4
      - Two inverting C2MOS stages wired directly cannot race, so a skew bench
        on that pair prints its sweep end for every cell.
@@ -71,11 +73,12 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - The XOR's limit is 450 ps, and drive 2 is drawn on a two-finger
        footprint from its uniform start, so its fingers widen without
        widening the cell.
-     - The two-finger footprint is built for ``c2lat_2``: ``make widest``
-       signs off both latches at the widest fingers that their footprints
-       hold, with the footprint unchanged. The XOR's ``sizing`` rows and the
-       loop's infeasible-ending test are not built yet
-       (``library:review:6``).
+     - The two-finger footprint is built for ``c2lat_2``, ``c2nand2_2``,
+       ``c2nor2_2`` and ``c2xor2_2``: ``make widest`` signs off drc, lvs,
+       abutment and lef for every C2MOS cell at the widest fingers that its
+       footprint holds (1.325 um nfets, 1.96 um pfets), with the footprint
+       unchanged. The XOR's ``sizing`` rows and the loop's infeasible-ending
+       test are not built yet (``library:review:6``).
    * - 7
      - Characterisation and margins at the first plan's table sizes need
        about 15,000 ngspice runs, over 65 minutes on 2 cores.

@@ -38,13 +38,17 @@ fn files_under(dir: &Path) -> usize {
 /// Draws the latch with one case's width vector and expects a refusal that
 /// names the file and the entry, with nothing written.
 fn refused(case: &str, command: &str, expected: &[&str]) {
+    refused_cell(case, command, "gecas16__c2lat_1", expected);
+}
+
+fn refused_cell(case: &str, command: &str, cell: &str, expected: &[&str]) {
     let out = scratch(&format!("{case}-{command}"));
     let sizes = format!("tests/cases/{case}");
-    println!("case {case}, gecas {command}");
-    let result = gecas(&[command, "gecas16__fill_1", "gecas16__c2lat_1", "--sizes", &sizes, "--build", out.to_str().unwrap()]);
+    println!("case {case}, gecas {command} {cell}");
+    let result = gecas(&[command, "gecas16__fill_1", cell, "--sizes", &sizes, "--build", out.to_str().unwrap()]);
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert!(!result.status.success(), "{case}: gecas accepted it");
-    let file = format!("{sizes}/gecas16__c2lat_1.toml");
+    let file = format!("{sizes}/{cell}.toml");
     assert!(stderr.contains(&file), "{case}: message does not name {file}: {stderr}");
     for text in expected {
         assert!(stderr.contains(text), "{case}: message lacks '{text}': {stderr}");
@@ -100,6 +104,27 @@ fn mixed_pfet_flavours() {
 #[test]
 fn width_given_as_text() {
     refused("sizes_text_width", "draw", &["[data_p]", "must be a number"]);
+}
+
+#[test]
+fn xor_width_below_the_least_width() {
+    let expected = ["[data_n]", "0.415 um is below the least width 0.42 um"];
+    refused_cell("sizes_xor_below_min", "draw", "gecas16__c2xor2_1", &expected);
+}
+
+#[test]
+fn xor_load_past_the_footprint() {
+    refused_cell(
+        "sizes_xor_beyond_pfet",
+        "draw",
+        "gecas16__c2xor2_1",
+        &["[cross_p]", "does not fit the footprint of gecas16__c2xor2_1", "at most 1.96 um"],
+    );
+}
+
+#[test]
+fn xor_garbled_file() {
+    refused_cell("sizes_xor_garbled", "schematic", "gecas16__c2xor2_1", &["not valid TOML"]);
 }
 
 #[test]

@@ -6,7 +6,7 @@ use crate::error::Result;
 use crate::geometry::{Cell, CellClass, Coord, Direction, PinUse, Rect};
 use crate::layers::Layer;
 use crate::sizes::Sizes;
-use crate::template::{frame, met1_track, site_centre, CELL_HEIGHT, NWELL_EDGE};
+use crate::template::{frame, met1_track, site_centre, CELL_HEIGHT};
 
 const PORTS: &[&str] = &["A", "B", "C", "CB", "VGND", "VNB", "VPB", "VPWR", "Y"];
 
@@ -100,11 +100,8 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     // stack of one half only.
     let run = if drive2 { site_centre(4) } else { site_centre(0) };
     let output = if drive2 { run } else { run + RUN_TO_CLOCK - GATE_TO_CONTACT };
-    let halves: Vec<Half> = if drive2 {
-        vec![Half::new(run, -1, "A"), Half::new(run, 1, "B")]
-    } else {
-        vec![Half::new(run, 1, "A")]
-    };
+    let halves: Vec<Half> =
+        if drive2 { vec![Half::new(run, -1, "A"), Half::new(run, 1, "B")] } else { vec![Half::new(run, 1, "A")] };
 
     let w = |group: &str| sizes.width(group);
     let (w_data_p, w_clock_p, w_clock_n, w_data_n) = (w("data_p"), w("clock_p"), w("clock_n"), w("data_n"));
@@ -183,9 +180,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     npc_band(&mut cell);
 
     // Hvt pull-up
-    if sizes.all_hvt() {
-        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, HVTP_TOP));
-    }
+    hvt_implant(&mut cell, sizes.all_hvt());
 
     for (name, direction) in [
         ("A", Direction::Input),
@@ -223,18 +218,7 @@ fn inputs_drive2(cell: &mut Cell, nand: bool, halves: &[Half]) {
                 pin_stripe(cell, pin, met1_track(6) - LICON / 2, met1_track(7) + LICON / 2, net);
             }
         }
-        input_wire(cell, ends[0], ends[1], track, net);
-    }
-}
-
-/// A met1 wire 0.14 um wide, widened at its ends to enclose the mcons, so
-/// that wires on neighbouring tracks keep their spacing where the ends of
-/// one pass the body of the other.
-fn input_wire(cell: &mut Cell, x0: Coord, x1: Coord, track: Coord, net: &str) {
-    let (x0, x1) = (x0.min(x1), x0.max(x1));
-    cell.add_net(Layer::Met1, Rect::new(x0, track - MET1_WIDTH / 2, x1, track + MET1_WIDTH / 2), net);
-    for x in [x0, x1] {
-        met1_wire(cell, x, x, track, net);
+        track_wire(cell, &ends, track, net);
     }
 }
 

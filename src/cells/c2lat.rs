@@ -6,7 +6,7 @@ use crate::error::Result;
 use crate::geometry::{Cell, CellClass, Coord, Direction, PinUse, Rect};
 use crate::layers::Layer;
 use crate::sizes::Sizes;
-use crate::template::{frame, met1_track, site_centre, NWELL_EDGE};
+use crate::template::{frame, met1_track, site_centre};
 
 const PORTS: &[&str] = &["D", "C", "CB", "VGND", "VNB", "VPB", "VPWR", "Y"];
 
@@ -123,9 +123,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     cell.add_net(Layer::Li1, Rect::new(y_n.x0.min(y_pin - LICON / 2), y_n.y0, y_n.x1, y_p.y1), "Y");
 
     // Hvt pull-up
-    if sizes.all_hvt() {
-        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, HVTP_TOP));
-    }
+    hvt_implant(&mut cell, sizes.all_hvt());
 
     for (name, direction) in [("D", Direction::Input), ("C", Direction::Input), ("CB", Direction::Input), ("Y", Direction::Output)] {
         cell.add_pin(name, direction, PinUse::Signal);

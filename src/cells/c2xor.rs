@@ -6,7 +6,7 @@ use crate::error::Result;
 use crate::geometry::{Cell, CellClass, Coord, Direction, PinUse, Rect};
 use crate::layers::Layer;
 use crate::sizes::Sizes;
-use crate::template::{frame, met1_track, site_centre, NWELL_EDGE};
+use crate::template::{frame, met1_track, site_centre};
 
 const PORTS: &[&str] = &["A", "A_N", "B", "B_N", "C", "CB", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"];
 
@@ -133,7 +133,8 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
 
     // Drive 2 mirrors a second core about the shared X run
     let run = if drive2 { site_centre(12) } else { site_centre(0) };
-    let cores: Vec<Core> = if drive2 { vec![Core { run, dir: -1 }, Core { run, dir: 1 }] } else { vec![Core { run, dir: 1 }] };
+    let cores: Vec<Core> =
+        if drive2 { vec![Core { run, dir: -1 }, Core { run, dir: 1 }] } else { vec![Core { run, dir: 1 }] };
     let x_contact = if drive2 { run } else { run + at::X_CONTACT };
     for core in &cores {
         draw_core(&mut cell, core, x_contact, &widths);
@@ -155,7 +156,12 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     poly_bar(&mut cell, cb_left, cb_right, ROW_MID);
 
     // Inputs over met1, each wire widened at its mcons
-    let inputs = [("A", [at::A_X, at::A_XN], A_TRACK), ("B", [at::B_X, at::B_XN], B_TRACK), ("A_N", [at::AN_X, at::AN_XN], AN_TRACK), ("B_N", [at::BN_X, at::BN_XN], BN_TRACK)];
+    let inputs = [
+        ("A", [at::A_X, at::A_XN], A_TRACK),
+        ("B", [at::B_X, at::B_XN], B_TRACK),
+        ("A_N", [at::AN_X, at::AN_XN], AN_TRACK),
+        ("B_N", [at::BN_X, at::BN_XN], BN_TRACK),
+    ];
     for (net, offsets, track) in inputs {
         let xs: Vec<Coord> = cores.iter().flat_map(|c| offsets.map(|o| c.x(o))).collect();
         track_wire(&mut cell, &xs, met1_track(track), net);
@@ -171,7 +177,11 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     if drive2 {
         let c_pads: Vec<Coord> = cores.iter().map(|c| c.x(at::CLOCK)).collect();
         for &x in &c_pads {
-            cell.add_net(Layer::Li1, Rect::new(x - LICON / 2, ROW_HIGH, x + LICON / 2, met1_track(C_TRACK) + LICON / 2), "C");
+            cell.add_net(
+                Layer::Li1,
+                Rect::new(x - LICON / 2, ROW_HIGH, x + LICON / 2, met1_track(C_TRACK) + LICON / 2),
+                "C",
+            );
             mcon(&mut cell, x, met1_track(C_TRACK));
         }
         track_wire(&mut cell, &c_pads, met1_track(C_TRACK), "C");
@@ -188,9 +198,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     npc_band(&mut cell);
 
     // Hvt loads and clocked pfet
-    if sizes.all_hvt() {
-        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, HVTP_TOP));
-    }
+    hvt_implant(&mut cell, sizes.all_hvt());
 
     for (name, direction) in [
         ("A", Direction::Input),
@@ -347,15 +355,4 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
 /// A strip of the core, given outward from its run.
 fn cell_strip(cell: &mut Cell, core: &Core, kind: Kind, stops: &[(Coord, Option<Coord>)]) {
     strip(cell, kind, &core.ordered(stops));
-}
-
-/// A met1 wire 0.14 um wide along a track through the given mcons, each
-/// widened to enclose its mcon. The narrow body lets wires on neighbouring
-/// tracks pass each other's mcons.
-fn track_wire(cell: &mut Cell, xs: &[Coord], track: Coord, net: &str) {
-    let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-    cell.add_net(Layer::Met1, Rect::new(x0, track - MET1_WIDTH / 2, x1, track + MET1_WIDTH / 2), net);
-    for &x in xs {
-        met1_wire(cell, x, x, track, net);
-    }
 }

@@ -2,7 +2,7 @@
 
 use crate::geometry::{Cell, Coord, Rect, GRID};
 use crate::layers::Layer;
-use crate::template::{met1_track, CELL_HEIGHT, RAIL_MCON_INSET};
+use crate::template::{met1_track, CELL_HEIGHT, NWELL_EDGE, RAIL_MCON_INSET};
 
 pub const LICON: Coord = 170;
 pub const GATE_LENGTH: Coord = 150;
@@ -269,6 +269,24 @@ pub fn met1_wire(cell: &mut Cell, x0: Coord, x1: Coord, y: Coord, net: &str) -> 
     );
     cell.add_net(Layer::Met1, rect, net);
     rect
+}
+
+/// A met1 wire 0.14 um wide along a track through the given mcons, each
+/// widened to enclose its mcon. The narrow body lets wires on neighbouring
+/// tracks pass each other's mcons.
+pub fn track_wire(cell: &mut Cell, xs: &[Coord], track: Coord, net: &str) {
+    let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+    cell.add_net(Layer::Met1, Rect::new(x0, track - MET1_WIDTH / 2, x1, track + MET1_WIDTH / 2), net);
+    for &x in xs {
+        met1_wire(cell, x, x, track, net);
+    }
+}
+
+/// The hvt implant over every pfet, where the vector makes them all hvt.
+pub fn hvt_implant(cell: &mut Cell, all_hvt: bool) {
+    if all_hvt {
+        cell.add(Layer::Hvtp, Rect::new(0, NWELL_EDGE, cell.width, HVTP_TOP));
+    }
 }
 
 /// Nitride poly cut over the contact rows, across the whole cell so that

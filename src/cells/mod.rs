@@ -53,3 +53,41 @@ pub fn find(name: &str) -> Result<CellSpec> {
         Error::new(format!("unknown cell '{name}'; the library has {}", names.join(", ")))
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layers::Layer;
+    use crate::template::{met1_track, site_centre, SITE_WIDTH};
+
+    fn drawn(spec: &CellSpec) -> Cell {
+        let sizes = if spec.sized() { Sizes::uniform(spec) } else { Sizes::default() };
+        (spec.draw)(spec, &sizes).unwrap()
+    }
+
+    #[test]
+    fn signal_pins_sit_on_site_centres_and_reach_two_tracks() {
+        for spec in library() {
+            let cell = drawn(&spec);
+            for pin in cell.shapes.iter().filter(|s| s.layer == Layer::Li1Pin) {
+                let r = pin.rect;
+                let centre = r.centre().x;
+                let off = (centre - site_centre(0)).rem_euclid(SITE_WIDTH);
+                assert_eq!(off, 0, "{} {:?} at x = {centre}", spec.name, pin.net);
+                let tracks = (0..16).filter(|&j| r.y0 <= met1_track(j) - 85 && r.y1 >= met1_track(j) + 85).count();
+                assert!(tracks >= 2, "{} {:?} reaches {tracks} met1 tracks", spec.name, pin.net);
+            }
+        }
+    }
+
+    #[test]
+    fn every_port_but_the_supplies_has_a_pin_shape() {
+        for spec in library() {
+            let cell = drawn(&spec);
+            for port in spec.ports.iter().filter(|p| !matches!(**p, "VGND" | "VNB" | "VPB" | "VPWR")) {
+                let found = cell.shapes.iter().any(|s| s.layer == Layer::Li1Pin && s.net.as_deref() == Some(port));
+                assert!(found, "{} has no pin shape for {port}", spec.name);
+            }
+        }
+    }
+}

@@ -6,18 +6,53 @@ Gecas is a SKY130 standard-cell library of clocked-CMOS (C2MOS) and DCVS cells f
 
 ## Cells
 
-The cells below are drawn and signed off today. The rest of the library (NAND2, NOR2, XOR2, the static support cells and the comparison cells) is listed in `signoff/pending` until it is drawn.
+The cells below are drawn and signed off today. The static support cells and the comparison cells are listed in `signoff/pending` until they are drawn.
 
-| Cell | Pins | Function | Sites | Width (um) | Area (um2) |
+| Cell | Pins | Function | Sites | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|---|---|---|
+| `gecas16__c2lat_1` | D, C, CB, Y | Y = !D while C is low and CB is high, held while C is high | 4 | 1.840 | 5.440 | 10.010 |
+| `gecas16__c2lat_2` | D, C, CB, Y | as `c2lat_1`, two fingers of every device | 7 | 3.220 | 5.440 | 17.517 |
+| `gecas16__c2nand2_1` | A, B, C, CB, Y | Y = !(A & B), clocked as the latch | 5 | 2.300 | 5.440 | 12.512 |
+| `gecas16__c2nand2_2` | A, B, C, CB, Y | as `c2nand2_1`, two fingers of every device | 9 | 4.140 | 5.440 | 22.522 |
+| `gecas16__c2nor2_1` | A, B, C, CB, Y | Y = !(A \| B), clocked as the latch | 5 | 2.300 | 5.440 | 12.512 |
+| `gecas16__c2nor2_2` | A, B, C, CB, Y | as `c2nor2_1`, two fingers of every device | 9 | 4.140 | 5.440 | 22.522 |
+| `gecas16__c2xor2_1` | A, A_N, B, B_N, C, CB, X, X_N | X = A ^ B and X_N = !(A ^ B), clocked as the latch, with A_N and B_N the complements of A and B | 13 | 5.980 | 5.440 | 32.531 |
+| `gecas16__c2xor2_2` | A, A_N, B, B_N, C, CB, X, X_N | as `c2xor2_1`, two fingers of every device | 25 | 11.500 | 5.440 | 62.560 |
+| `gecas16__tap_1` | none | ntap to VPWR, ptap to VGND | 1 | 0.460 | 5.440 | 2.502 |
+| `gecas16__fill_1`, `_2`, `_4`, `_8` | none | filler | 1, 2, 4, 8 | 0.46 to 3.68 | 5.440 | 2.502 to 20.019 |
+
+Every cell has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets.
+
+Because every C2MOS gate is also a latch, the kit's nearest cells are compared both alone and together with the kit's latch `sky130_fd_sc_hd__dlxtn`. The kit's figures are the SIZE lines of its LEF. The kit's `xor2` has one output, and the Gecas XOR gives both X and X_N.
+
+| Gecas cell | Area (um2) | Kit gate | Area (um2) | Kit gate and latch | Area (um2) |
 |---|---|---|---|---|---|
-| `gecas16__c2lat_1` | D, C, CB, Y | Y = !D while C is low and CB is high, held while C is high | 4 | 1.840 | 10.010 |
-| `gecas16__c2lat_2` | D, C, CB, Y | as `c2lat_1`, two fingers of every device | 7 | 3.220 | 17.517 |
-| `gecas16__tap_1` | none | ntap to VPWR, ptap to VGND | 1 | 0.460 | 2.502 |
-| `gecas16__fill_1`, `_2`, `_4`, `_8` | none | filler | 1, 2, 4, 8 | 0.46 to 3.68 | 2.502 to 20.019 |
+| `c2lat_1` | 10.010 | | | `dlxtn_1` | 15.014 |
+| `c2lat_2` | 17.517 | | | `dlxtn_2` | 16.266 |
+| `c2nand2_1` | 12.512 | `nand2_1` | 3.754 | `nand2_1` and `dlxtn_1` | 18.768 |
+| `c2nand2_2` | 22.522 | `nand2_2` | 6.256 | `nand2_2` and `dlxtn_2` | 22.522 |
+| `c2nor2_1` | 12.512 | `nor2_1` | 3.754 | `nor2_1` and `dlxtn_1` | 18.768 |
+| `c2nor2_2` | 22.522 | `nor2_2` | 6.256 | `nor2_2` and `dlxtn_2` | 22.522 |
+| `c2xor2_1` | 32.531 | `xor2_1` | 8.758 | `xor2_1` and `dlxtn_1` | 23.773 |
+| `c2xor2_2` | 62.560 | `xor2_2` | 16.266 | `xor2_2` and `dlxtn_2` | 32.531 |
 
-Every cell is 5.44 um high and has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets. For scale, the kit's `sky130_fd_sc_hd__dlxtn_1` covers 15.014 um2 (5.52 by 2.72 um) and `sky130_fd_sc_hd__einvn_1` 6.256 um2 (2.30 by 2.72 um), from the kit's LEF.
+For scale, the kit's `sky130_fd_sc_hd__einvn_1` covers 6.256 um2 (2.30 by 2.72 um).
 
-In the latch, T1 (pfet, gate C) and T2 (nfet, gate CB) sit next to the output, so a held output is cut off from every internal node. The data devices, gate D, sit next to the rails.
+### Latch
+
+T1 (pfet, gate C) and T2 (nfet, gate CB) sit next to the output, so a held output is cut off from every internal node. The data devices, gate D, sit next to the rails.
+
+### NAND2 and NOR2
+
+The output run Y lies on the first site, and the clock column, split into C over the pfets and CB under the nfets, follows it. A is the data gate next to the clock devices and B the outer one. The series network (the NAND's nfets, the NOR's pfets) has no contact between the clock device and the supply. In the parallel network the node between the clock device and the data devices is contacted on both sides of the supply contact and tied in li1 past it, in a band beside the pad rows, and the supply contact keeps its licons clear of the tie.
+
+Drive 2 mirrors two such halves about one shared output contact. The two halves take A and B in opposite order, so that an input which turns off while the cell holds disturbs the stack of one half only. A and B each join an inner gate of one half to the outer gate of the other, over met1 above the series network (tracks 3 and 4 in the NAND, 11 and 12 in the NOR), which crosses the output run. The NOR2 vectors take hvt pull-ups (see Width vectors).
+
+### XOR2
+
+The XOR is a differential cascode voltage switch. Two cross-coupled pfets load X and X_N and draw their current through one clocked pfet (gate C). Each output has its own clocked nfet (gate CB) between the output and its own tree. The X tree conducts when A equals B, and the X_N tree when A differs from B. Sign-off's description declares `legal = "(A ^ A_N) & (B ^ B_N) & (C ^ CB)"`.
+
+The nfets form two strips, the X tree from the X contact on the left and the X_N tree ending at the X_N contact on the right, with each tree's top node (tx, txn) contacted twice and tied over met1 track 2. Every nfet gate is 0.48 um from the next, so each has its pad in the lower row. The inputs are joined over met1 (B_N on track 3, A_N on 4, B on 5 and A on 6), and one poly bar in the middle row joins the CB gates. The pfets sit at the X end: the X_N-gated load beside the X contact, and the X-gated load and the clocked pfet in a second strip whose source ties to the first over met1 track 12. The X_N net reaches them over track 10 and the X feedback runs on track 7. Drive 2 mirrors a second core about the shared X run, with X_N runs at both ends and C joined over track 8. The XOR therefore blocks met1 tracks 2 to 8 and 10 along most of its width for routing over it. The vector of `c2xor2_2` takes hvt pfets (see Width vectors).
 
 ## Template gecas16
 
@@ -45,7 +80,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off both latches at their widest fingers (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off every C2MOS cell at its widest fingers (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -69,7 +104,11 @@ width = 0.420
 width = 0.420
 ```
 
-The groups of the latch are `data_p` (pull-up, gate D), `clock_p` (T1), `clock_n` (T2) and `data_n` (pull-down, gate D). The committed vectors are the uniform start, every device at 0.42 um, which is the least width that the kit's combined models bin for `nfet_01v8`. Drive 2 has two fingers of each group. A width below 0.42 um, off the 5 nm grid or wider than a finger of the footprint, an unknown or missing group, a flavour other than `standard` or `hvt`, hvt and standard pfets in one cell, or a file that is not TOML stops `gecas` with a message that names the file and the entry, and nothing is written.
+The groups of the latch, NAND2 and NOR2 are `data_p` (pull-up, the data gates), `clock_p` (T1), `clock_n` (T2) and `data_n` (pull-down, the data gates). The groups of the XOR are `clock_p` (the clocked pfet), `cross_p` (the two cross-coupled loads), `clock_n` (the two clocked nfets) and `data_n` (the eight tree nfets). Drive 2 has two fingers of each group.
+
+Every committed vector has every device at 0.42 um, which is the least width that the kit's combined models bin for `nfet_01v8`. The latch, NAND2 and `c2xor2_1` vectors are the loop's uniform start, with standard pfets. The NOR2 vectors and that of `c2xor2_2` take hvt pfets, because with standard pfets their held 0 leaks up through the pull-up past 10 % of VDD within sign-off's logic sequence at 125 C, and the logic check cannot be left open. The uniform start of every cell is kept in `tests/cases/sizes_uniform` (the loop starts from it, not from the committed file), and the figures of its logic run are under Tests.
+
+A width below 0.42 um, off the 5 nm grid or wider than a finger of the footprint, an unknown or missing group, a flavour other than `standard` or `hvt`, hvt and standard pfets in one cell, or a file that is not TOML stops `gecas` with a message that names the file and the entry, and nothing is written.
 
 The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w_GROUP}` by the group's width and `{pfet_GROUP}` by the pfet model that its flavour selects, and changes nothing else.
 
@@ -90,19 +129,41 @@ Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, 
 
 | Test | What it checks |
 |---|---|
-| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, and every bad input of `tests/cases/` |
+| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
-| `make widest` | DRC, LVS, abutment and LEF of both latches at their widest fingers, `c2lat_1` with an hvt pull-up |
-| `signoff run` | the library's sign-off, with the planted fault below |
+| `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`), the latch `c2lat_1`, the NOR2 and the XOR2 with hvt pfets |
+| `signoff run` | the library's sign-off, with the planted faults below |
 
 Magic derives the implants, npc and markers when it writes GDS, so the Magic readback compares the layers that it paints (diff, tap, poly, licon1, li1, mcon, met1, nwell) and says so when it runs.
+
+The XOR schematic test writes `gecas16__c2xor2_1.spice` with `gecas schematic` into its own folder under `target/` and reads it there, so that it does not depend on an earlier `make views`.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | C and CB swapped on the latch | `tests/faults/latch_clock_swap.patch` | sign-off's `logic` check |
+| One cross-coupled gate connection cut in the XOR | `tests/faults/xor_cross_gate_cut.patch` | sign-off's `lvs` check |
+| XOR outputs swapped | `tests/faults/xor_outputs_swapped.patch` | sign-off's `logic` check |
 
-The findings of the design review and the test or run that covers each are in `doc/design_review.rst`.
+Sign-off's logic check simulates each cell from its Verilog model before any Liberty exists, so the XOR output swap is caught now rather than with characterisation.
+
+### Known weaknesses
+
+Two probes are kept as cases with their figures. Neither runs in CI, and both stand in `signoff/pending` until a bench with stated limits replaces them.
+
+- `tests/cases/review/hold_disturb.sp` moves the inputs while a cell holds, on the extracted netlists at ff, 125 C and 1.95 V with a 2 fF load. When the data transistor next to a clocked transistor turns off while the rest of its stack is already off, its channel charge drives the floating stack node past the rail, and the clocked transistor conducts briefly. The held output of `c2nand2_2` moves by up to 0.214 V and that of `c2nor2_2` by up to 0.197 V (`tests/cases/review/hold_disturb.md`). The halves of the drive 2 cells take A and B in opposite order, so one input turning off disturbs one half only, and sign-off's logic check passes every cell.
+- The uniform start with standard pfets (`tests/cases/sizes_uniform`) fails sign-off's logic check on the NOR2 cells and on `c2xor2_2`, which is why their committed vectors take hvt pfets. The table gives the held 0 that the check read 5.4 ns into the failing step, with its limit of 10 % of VDD. You can repeat the run with `make views BUILD=build/uniform SIZES=tests/cases/sizes_uniform` and `signoff run signoff/gecas.toml -D views=build/uniform --only pex,logic --out build/signoff/uniform`.
+
+| Cell | Corner | Held 0 (V) | Limit (V) |
+|---|---|---|---|
+| `c2nor2_1` | `fs_125C_1v95` | 0.200 | 0.195 |
+| `c2nor2_1` | `ff_125C_1v95` | 0.197 | 0.195 |
+| `c2nor2_2` | `fs_125C_1v95` | 0.286 | 0.195 |
+| `c2nor2_2` | `ff_125C_1v95` | 0.281 | 0.195 |
+| `c2nor2_2` | `fs_125C_1v60` | 0.222 | 0.160 |
+| `c2xor2_2` | `fs_125C_1v95` | 0.240 | 0.195 |
+| `c2xor2_2` | `ff_125C_1v95` | 0.219 | 0.195 |
+| `c2xor2_2` | `fs_125C_1v60` | 0.205 | 0.160 |
 
 ## Budgets
 
