@@ -152,7 +152,7 @@ Sign-off's logic check simulates each cell from its Verilog model before any Lib
 Two probes are kept as cases with their figures. Neither runs in CI, and both stand in `signoff/pending` until a bench with stated limits replaces them.
 
 - `tests/cases/review/hold_disturb.sp` moves the inputs while a cell holds, on the extracted netlists at ff, 125 C and 1.95 V with a 2 fF load. When the data transistor next to a clocked transistor turns off while the rest of its stack is already off, its channel charge drives the floating stack node past the rail, and the clocked transistor conducts briefly. The held output of `c2nand2_2` moves by up to 0.214 V and that of `c2nor2_2` by up to 0.197 V (`tests/cases/review/hold_disturb.md`). The halves of the drive 2 cells take A and B in opposite order, so one input turning off disturbs one half only, and sign-off's logic check passes every cell.
-- The uniform start with standard pfets (`tests/cases/sizes_uniform`) fails sign-off's logic check on the NOR2 cells and on `c2xor2_2`, which is why their committed vectors take hvt pfets. The table gives the held 0 that the check read 5.4 ns into the failing step, with its limit of 10 % of VDD. You can repeat the run with `make views BUILD=build/uniform SIZES=tests/cases/sizes_uniform` and `signoff run signoff/gecas.toml -D views=build/uniform --only pex,logic --out build/signoff/uniform`.
+- The uniform start with standard pfets (`tests/cases/sizes_uniform`) fails sign-off's logic check on the NOR2 cells and on `c2xor2_2`, which is why their committed vectors take hvt pfets. The table gives the held 0 that the check read 5.4 ns into the failing step, with its limit of 10 % of VDD, in a run on commit 9fe863c. You can repeat the run with `make views BUILD=build/uniform SIZES=tests/cases/sizes_uniform` and `signoff run signoff/gecas.toml -D views=build/uniform --only pex,logic --out build/signoff/uniform`.
 
 | Cell | Corner | Held 0 (V) | Limit (V) |
 |---|---|---|---|
@@ -171,16 +171,16 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 12.4 | 31.7 |
-| Unit tests and readback | (in the above) | 4.6 | 7.7 |
-| Draw, schematics, view reading | 3 | 4.8 | 4.7 |
-| Widest fingers sign-off | | 5.2 | 15.2 |
-| `signoff run`, whole, with the fault | 50 | 11.3 | 36.8 |
+| Install and build | 6 | 26.1 | 68.9 |
+| Unit tests and readback | (in the above) | 15.0 | 26.5 |
+| Draw, schematics, view reading | 3 | 10.6 | 10.3 |
+| Widest fingers sign-off | | 21.3 | 53.3 |
+| `signoff run`, whole, with the three faults | 50 | 124.2 | 578.2 |
 | Characterisation, 2 corners | 45 | not built yet | |
 | Row netlist test, place and route | 5 | not built yet | |
-| Whole `.ci/run` | 109 | 38.6 | 96.4 |
+| Whole `.ci/run` | 109 | 198.0 | 738.1 |
 
-The figures come from `.ci/run` on a clean clone of commit 83a24ad, with an empty HOME, on this project's 8-core machine. The whole run used 1.6 CPU-minutes, so it fits a 2-core machine with a wide margin. The characterisation and the row, which hold most of the plan, are still to come.
+The figures come from `.ci/run` on a clean clone of commit 9fe863c, with an empty HOME, on this project's 8-core machine. The whole run used 12.3 CPU-minutes, most of it in sign-off's logic and faults checks, so on a 2-core machine it needs about 6 minutes. The characterisation and the row, which hold most of the plan, are still to come.
 
 ## Packages
 

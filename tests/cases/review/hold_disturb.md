@@ -2,7 +2,7 @@
 
 `hold_disturb.sp` simulates the extracted netlists of the C2MOS NAND2 and NOR2 at drives 1 and 2 and of the drive 1 latch at the ff corner, 125 C and 1.95 V. Each output carries a 2 fF load and every input and clock edge takes 80 ps from 0 to 100 %. The cell evaluates with C low, enters hold when C rises and CB falls at 5 ns, and then sees its inputs move at 8, 11 and 14 ns. The last-edge figure is the change of Y from 13 ns to 19 ns, which is 1 ns before and 5 ns after the last input edge. The whole-sequence figure is the change of Y from 7 ns to 19 ns, so it also includes the earlier input edges of the hold. A held 1 is reported as a drop and a held 0 as a rise.
 
-In the series cases the inner input is the one whose transistor sits next to the clocked transistor (A in the drive 1 cells). The pulse cases move a single input away from its evaluated value and back. Figures above 10 % of VDD (0.195 V) are in bold.
+In the series cases the inner input is the one whose transistor sits next to the clocked transistor (A in the drive 1 cells). The pulse cases move a single input away from its evaluated value and back. Figures above 10 % of VDD (0.195 V) are in bold. They come from the netlists that sign-off extracted in the clean-clone CI run of commit 9fe863c.
 
 | Cell | Held | Inputs during hold | Last edge (V) | Whole sequence (V) |
 |---|---|---|---|---|
