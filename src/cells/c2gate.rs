@@ -66,14 +66,6 @@ impl Half {
     }
 }
 
-/// Stops of a strip given from the output outward, put in left-to-right order.
-fn ordered(dir: Coord, mut stops: Vec<Stop>) -> Vec<Stop> {
-    if dir < 0 {
-        stops.reverse();
-    }
-    stops
-}
-
 /// Met1 tracks of the drive-2 inputs, over the series row: A, then B.
 fn input_tracks(nand: bool) -> [Coord; 2] {
     if nand {
@@ -128,7 +120,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
                     Stop::Gate(half.outer, w_data),
                     Stop::Contact(half.end),
                 ];
-                strip(&mut cell, kind, &ordered(half.dir, stops));
+                strip_outward(&mut cell, kind, half.dir, stops);
                 supply_contact_within(&mut cell, kind, half.end, w_data, floor, ceiling);
             } else {
                 parallel_row(&mut cell, kind, half, output, w_clock, w_data);
@@ -208,10 +200,7 @@ fn inputs_drive2(cell: &mut Cell, nand: bool, halves: &[Half]) {
             let x = half.gate_of(net);
             let row = if x == half.inner { ROW_MID } else { outer_row };
             let li = poly_contact(cell, x, row, x - pad, x + pad, net);
-            let leg = Rect::new(x - LICON / 2, li.y0, x + LICON / 2, li.y1);
-            let landing = Rect::new(x - LICON / 2, track - LICON / 2, x + LICON / 2, track + LICON / 2);
-            cell.add_net(Layer::Li1, leg.bounding(&landing), net);
-            mcon(cell, x, track);
+            mcon_landing(cell, li, x, track, net);
             ends.push(x);
             if x == half.inner {
                 let pin = x + half.dir * A_PIN_OFFSET;
@@ -237,7 +226,7 @@ fn parallel_row(cell: &mut Cell, kind: Kind, half: &Half, output: Coord, w_clock
         Stop::Gate(half.outer, w_data),
         Stop::Contact(half.end),
     ];
-    strip(cell, kind, &ordered(half.dir, stops));
+    strip_outward(cell, kind, half.dir, stops);
 
     // Tie band, and the supply contact kept off it
     let (net, tie) = match kind {

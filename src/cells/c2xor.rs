@@ -97,19 +97,16 @@ impl Core {
         self.run + self.dir * offset
     }
 
-    /// Stops given from the run outward, put in left-to-right order.
-    fn ordered(&self, stops: &[(Coord, Option<Coord>)]) -> Vec<Stop> {
-        let mut out: Vec<Stop> = stops
+    /// A strip given by offsets from the run, with a width at each gate.
+    fn strip(&self, cell: &mut Cell, kind: Kind, stops: &[(Coord, Option<Coord>)]) {
+        let stops = stops
             .iter()
             .map(|&(offset, width)| match width {
                 Some(w) => Stop::Gate(self.x(offset), w),
                 None => Stop::Contact(self.x(offset)),
             })
             .collect();
-        if self.dir < 0 {
-            out.reverse();
-        }
-        out
+        strip_outward(cell, kind, self.dir, stops);
     }
 }
 
@@ -220,9 +217,8 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
 
     // Nfet strips: the X tree and the X_N tree
     let x_offset = (x_contact - core.run) * core.dir;
-    cell_strip(
+    core.strip(
         cell,
-        core,
         Kind::N,
         &[
             (x_offset, None),
@@ -236,9 +232,8 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
             (at::TX_END, None),
         ],
     );
-    cell_strip(
+    core.strip(
         cell,
-        core,
         Kind::N,
         &[
             (at::TXN, None),
@@ -264,8 +259,7 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
     ] {
         let x = core.x(offset);
         let li = contact_column_within(cell, Kind::N, x, width, net, Coord::MIN, ceiling);
-        cell.add_net(Layer::Li1, li.bounding(&Rect::centred(x, tie, LICON, LICON)), net);
-        mcon(cell, x, tie);
+        mcon_landing(cell, li, x, tie, net);
     }
     track_wire(cell, &[core.x(at::TX), core.x(at::TX_END)], tie, "tx");
     track_wire(cell, &[core.x(at::TXN), core.x(at::TXN_END)], tie, "txn");
@@ -281,10 +275,9 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
 
     // Pfet strips: X_N-gated load, then X-gated load and clocked pfet
     let (clock_p, cross_p) = (Some(w.clock_p), Some(w.cross_p));
-    cell_strip(cell, core, Kind::P, &[(x_offset, None), (at::GATE_XN, cross_p), (at::S, None)]);
-    cell_strip(
+    core.strip(cell, Kind::P, &[(x_offset, None), (at::GATE_XN, cross_p), (at::S, None)]);
+    core.strip(
         cell,
-        core,
         Kind::P,
         &[(at::XN_P, None), (at::GATE_X, cross_p), (at::S2, None), (at::CLOCK, clock_p), (at::VPWR, None)],
     );
@@ -293,8 +286,7 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
     for (offset, width) in [(at::S, w.cross_p), (at::S2, w.cross_p.min(w.clock_p))] {
         let x = core.x(offset);
         let li = contact_column_within(cell, Kind::P, x, width, "s", P_CONTACT_BOTTOM, Coord::MAX);
-        cell.add_net(Layer::Li1, li.bounding(&Rect::centred(x, s_track, LICON, LICON)), "s");
-        mcon(cell, x, s_track);
+        mcon_landing(cell, li, x, s_track, "s");
     }
     track_wire(cell, &[core.x(at::S), core.x(at::S2)], s_track, "s");
 
@@ -302,7 +294,7 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
     let pad = LICON / 2 + PAD_SIDE;
     let gate_xn = core.x(at::GATE_XN);
     let xn_p = core.x(at::XN_P);
-    let li = contact_column_within(cell, Kind::P, xn_p, w.cross_p, "X_N", Coord::MIN, Coord::MAX);
+    let li = contact_column(cell, Kind::P, xn_p, w.cross_p, "X_N");
     let row_high = Rect::centred(0, ROW_HIGH, 0, LICON);
     cell.add_net(Layer::Li1, Rect::new(xn_p - LICON / 2, row_high.y0, xn_p + LICON / 2, li.y1), "X_N");
     cell.add_net(Layer::Li1, Rect::new(gate_xn, row_high.y0, xn_p, row_high.y1).grow_xy(LICON / 2, 0), "X_N");
@@ -312,9 +304,7 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
     // X-gated load: pad outward of its gate, li1 down to its met1 track
     let x_pad = core.x(at::GATE_X_PAD);
     let li = poly_contact(cell, x_pad, ROW_HIGH, x_pad - pad, x_pad + pad, "X");
-    let track = met1_track(X_TRACK);
-    cell.add_net(Layer::Li1, li.bounding(&Rect::centred(x_pad, track, LICON, LICON)), "X");
-    mcon(cell, x_pad, track);
+    mcon_landing(cell, li, x_pad, met1_track(X_TRACK), "X");
 
     // Clocked pfet pad
     let clock = core.x(at::CLOCK);
@@ -346,13 +336,6 @@ fn draw_core(cell: &mut Cell, core: &Core, x_contact: Coord, w: &Widths) {
         let x = core.x(offset);
         gate(cell, x, bottom, ROW_LOW);
         let li = poly_contact(cell, x, ROW_LOW, x - pad, x + pad, net);
-        let y = met1_track(track);
-        cell.add_net(Layer::Li1, li.bounding(&Rect::centred(x, y, LICON, LICON)), net);
-        mcon(cell, x, y);
+        mcon_landing(cell, li, x, met1_track(track), net);
     }
-}
-
-/// A strip of the core, given outward from its run.
-fn cell_strip(cell: &mut Cell, core: &Core, kind: Kind, stops: &[(Coord, Option<Coord>)]) {
-    strip(cell, kind, &core.ordered(stops));
 }

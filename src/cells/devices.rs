@@ -167,6 +167,14 @@ pub fn strip(cell: &mut Cell, kind: Kind, stops: &[Stop]) {
     }
 }
 
+/// Draws a strip given from an origin outward, in the direction `dir`.
+pub fn strip_outward(cell: &mut Cell, kind: Kind, dir: Coord, mut stops: Vec<Stop>) {
+    if dir < 0 {
+        stops.reverse();
+    }
+    strip(cell, kind, &stops);
+}
+
 /// A column of licons in a diffusion of the given width, with li1 over it.
 /// Returns the li1 rectangle.
 pub fn contact_column(cell: &mut Cell, kind: Kind, x: Coord, width: Coord, net: &str) -> Rect {
@@ -256,6 +264,13 @@ pub fn mcon(cell: &mut Cell, x: Coord, y: Coord) -> Rect {
     let rect = Rect::centred(x, y, LICON, LICON);
     cell.add(Layer::Mcon, rect);
     rect
+}
+
+/// An mcon at (x, y) on li1 that reaches it from `li`, a contact column or
+/// pad of the same net.
+pub fn mcon_landing(cell: &mut Cell, li: Rect, x: Coord, y: Coord, net: &str) {
+    cell.add_net(Layer::Li1, li.bounding(&Rect::centred(x, y, LICON, LICON)), net);
+    mcon(cell, x, y);
 }
 
 /// A met1 wire along the track at y, from the mcon at x0 to the one at x1.
