@@ -37,10 +37,16 @@ test: $(GECAS)
 	$(TIMED) $(PYTHON_EXE) tests/readback.py
 	$(PYTHON_EXE) tests/readback.py --self-test
 
-# Every sized cell at the widest fingers that its footprint holds
+# Every sized cell at the widest fingers that its footprint holds, and with
+# a width step in every series pair in both directions
+WIDTH_CASES := widest step_data_wide step_clock_wide
+
 widest: $(GECAS)
-	$(TIMED) $(MAKE) views BUILD=build/widest SIZES=tests/cases/sizes_widest
-	$(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/widest --only drc,lvs,abutment,lef --out build/signoff/widest
+	for case in $(WIDTH_CASES); do \
+	    $(TIMED) $(MAKE) views BUILD=build/$$case SIZES=tests/cases/sizes_$$case || exit 1; \
+	    $(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/$$case --only drc,lvs,abutment,lef \
+	        --out build/signoff/$$case || exit 1; \
+	done
 
 check: test views widest
 	$(TIMED) tests/read_views.sh

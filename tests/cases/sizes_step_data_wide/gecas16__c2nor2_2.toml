@@ -1,0 +1,15 @@
+# gecas16__c2nor2_2: data and cross-coupled devices at the widest finger, clocked devices at 0.42 um, so every series pair of the cell has a width step
+
+[data_p]
+width = 1.96
+flavour = "standard"
+
+[clock_p]
+width = 0.42
+flavour = "standard"
+
+[clock_n]
+width = 0.42
+
+[data_n]
+width = 1.325
