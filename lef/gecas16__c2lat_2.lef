@@ -6,7 +6,7 @@ MACRO gecas16__c2lat_2
   CLASS CORE ;
   FOREIGN gecas16__c2lat_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 2.760 BY 5.440 ;
   SYMMETRY X Y ;
   SITE gecas16 ;
   PIN D
@@ -14,9 +14,7 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.165 0.775 2.495 ;
-        RECT 0.605 2.125 0.775 2.165 ;
-        RECT 0.605 2.495 0.775 2.635 ;
+        RECT 0.605 2.125 0.775 2.635 ;
     END
   END D
   PIN C
@@ -24,7 +22,9 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.625 1.235 3.315 ;
+        RECT 1.635 2.625 2.155 2.955 ;
+        RECT 1.985 2.465 2.155 2.625 ;
+        RECT 1.985 2.955 2.155 2.975 ;
     END
   END C
   PIN CB
@@ -32,7 +32,8 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.445 2.155 2.035 ;
+        RECT 1.635 1.705 2.155 2.035 ;
+        RECT 1.985 2.035 2.155 2.295 ;
     END
   END CB
   PIN VGND
@@ -41,10 +42,10 @@ MACRO gecas16__c2lat_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 0.100 0.540 0.645 ;
-        RECT 2.680 0.100 2.850 0.645 ;
+        RECT 0.260 0.100 0.430 0.645 ;
+        RECT 2.330 0.100 2.500 0.645 ;
       LAYER met1 ;
-        RECT 0.000 -0.480 3.220 0.480 ;
+        RECT 0.000 -0.480 2.760 0.480 ;
     END
   END VGND
   PIN VNB
@@ -60,7 +61,7 @@ MACRO gecas16__c2lat_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.450 3.410 5.630 ;
+        RECT -0.190 2.450 2.950 5.630 ;
     END
   END VPB
   PIN VPWR
@@ -69,10 +70,10 @@ MACRO gecas16__c2lat_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 4.695 0.540 5.340 ;
-        RECT 2.680 4.695 2.850 5.340 ;
+        RECT 0.260 4.695 0.430 5.340 ;
+        RECT 2.330 4.695 2.500 5.340 ;
       LAYER met1 ;
-        RECT 0.000 4.960 3.220 5.920 ;
+        RECT 0.000 4.960 2.760 5.920 ;
     END
   END VPWR
   PIN Y
@@ -80,7 +81,7 @@ MACRO gecas16__c2lat_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.315 1.695 5.025 ;
+        RECT 1.065 0.315 1.465 5.025 ;
     END
   END Y
 END gecas16__c2lat_2
