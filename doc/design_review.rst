@@ -76,9 +76,12 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - The two-finger footprint is built for ``c2lat_2``, ``c2nand2_2``,
        ``c2nor2_2`` and ``c2xor2_2``: ``make widest`` signs off drc, lvs,
        abutment and lef for every C2MOS cell at the widest fingers that its
-       footprint holds (1.325 um nfets, 1.96 um pfets), with the footprint
-       unchanged. The XOR's ``sizing`` rows and the loop's infeasible-ending
-       test are not built yet (``library:review:6``).
+       footprint holds (1.325 um nfets, 1.96 um pfets), and with the data
+       and the clock devices of every series pair at opposite ends of that
+       range in both directions (``tests/cases/sizes_step_data_wide`` and
+       ``sizes_step_clock_wide``), with the footprint unchanged. The XOR's
+       ``sizing`` rows and the loop's infeasible-ending test are not built
+       yet (``library:review:6``).
    * - 7
      - Characterisation and margins at the first plan's table sizes need
        about 15,000 ngspice runs, over 65 minutes on 2 cores.

@@ -6,7 +6,7 @@ MACRO gecas16__c2nand2_2
   CLASS CORE ;
   FOREIGN gecas16__c2nand2_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.140 BY 5.440 ;
+  SIZE 3.220 BY 5.440 ;
   SYMMETRY X Y ;
   SITE gecas16 ;
   PIN A
@@ -14,16 +14,15 @@ MACRO gecas16__c2nand2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.125 1.335 2.495 ;
-        RECT 1.065 2.495 1.235 2.635 ;
-        RECT 1.165 1.105 1.335 2.125 ;
-        RECT 3.285 1.105 3.455 2.035 ;
+        RECT 0.605 1.105 0.775 2.625 ;
+        RECT 0.605 2.625 1.005 2.955 ;
+        RECT 2.635 1.105 2.805 2.955 ;
       LAYER met1 ;
-        RECT 1.105 1.075 1.395 1.120 ;
-        RECT 1.105 1.120 3.515 1.260 ;
-        RECT 1.105 1.260 1.395 1.305 ;
-        RECT 3.225 1.075 3.515 1.120 ;
-        RECT 3.225 1.260 3.515 1.305 ;
+        RECT 0.545 1.075 0.835 1.120 ;
+        RECT 0.545 1.120 2.865 1.260 ;
+        RECT 0.545 1.260 0.835 1.305 ;
+        RECT 2.575 1.075 2.865 1.120 ;
+        RECT 2.575 1.260 2.865 1.305 ;
     END
   END A
   PIN B
@@ -31,16 +30,15 @@ MACRO gecas16__c2nand2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.685 1.445 0.855 2.035 ;
-        RECT 2.805 1.445 2.975 2.125 ;
-        RECT 2.805 2.125 3.075 2.495 ;
-        RECT 2.905 2.495 3.075 2.635 ;
+        RECT 0.145 1.445 0.315 1.705 ;
+        RECT 0.145 1.705 0.325 2.035 ;
+        RECT 2.215 1.445 2.385 2.035 ;
       LAYER met1 ;
-        RECT 0.625 1.415 0.915 1.460 ;
-        RECT 0.625 1.460 3.035 1.600 ;
-        RECT 0.625 1.600 0.915 1.645 ;
-        RECT 2.745 1.415 3.035 1.460 ;
-        RECT 2.745 1.600 3.035 1.645 ;
+        RECT 0.085 1.415 0.375 1.460 ;
+        RECT 0.085 1.460 2.445 1.600 ;
+        RECT 0.085 1.600 0.375 1.645 ;
+        RECT 2.155 1.415 2.445 1.460 ;
+        RECT 2.155 1.600 2.445 1.645 ;
     END
   END B
   PIN C
@@ -48,9 +46,9 @@ MACRO gecas16__c2nand2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 2.625 2.615 2.955 ;
-        RECT 2.445 2.465 2.615 2.625 ;
-        RECT 2.445 2.955 2.615 2.975 ;
+        RECT 1.785 2.625 2.155 2.955 ;
+        RECT 1.985 2.465 2.155 2.625 ;
+        RECT 1.985 2.955 2.155 2.975 ;
     END
   END C
   PIN CB
@@ -58,9 +56,8 @@ MACRO gecas16__c2nand2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.705 2.495 1.785 ;
-        RECT 2.325 1.785 2.615 2.035 ;
-        RECT 2.445 2.035 2.615 2.295 ;
+        RECT 1.065 1.105 1.235 1.705 ;
+        RECT 1.065 1.705 1.435 2.035 ;
     END
   END CB
   PIN VGND
@@ -69,10 +66,10 @@ MACRO gecas16__c2nand2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.470 0.100 0.640 0.645 ;
-        RECT 3.500 0.100 3.670 0.645 ;
+        RECT 0.205 0.100 0.375 0.645 ;
+        RECT 2.845 0.100 3.015 0.645 ;
       LAYER met1 ;
-        RECT 0.000 -0.480 4.140 0.480 ;
+        RECT 0.000 -0.480 3.220 0.480 ;
     END
   END VGND
   PIN VNB
@@ -88,7 +85,7 @@ MACRO gecas16__c2nand2_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.450 4.330 5.630 ;
+        RECT -0.190 2.450 3.410 5.630 ;
     END
   END VPB
   PIN VPWR
@@ -97,10 +94,10 @@ MACRO gecas16__c2nand2_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.925 4.695 1.095 5.340 ;
-        RECT 3.045 4.695 3.215 5.340 ;
+        RECT 0.625 4.695 0.795 5.340 ;
+        RECT 2.425 4.695 2.595 5.340 ;
       LAYER met1 ;
-        RECT 0.000 4.960 4.140 5.920 ;
+        RECT 0.000 4.960 3.220 5.920 ;
     END
   END VPWR
   PIN Y
@@ -108,17 +105,23 @@ MACRO gecas16__c2nand2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.315 2.155 5.025 ;
+        RECT 1.445 2.245 1.775 2.415 ;
+        RECT 1.445 2.415 1.615 3.145 ;
+        RECT 1.445 3.145 1.695 3.315 ;
+        RECT 1.525 0.315 1.695 1.365 ;
+        RECT 1.525 1.365 1.775 1.535 ;
+        RECT 1.525 3.315 1.695 5.025 ;
+        RECT 1.605 1.535 1.775 2.245 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.470 3.145 1.575 3.315 ;
-      RECT 0.470 3.315 0.640 5.025 ;
-      RECT 1.405 3.315 1.575 5.025 ;
-      RECT 2.565 3.145 3.670 3.315 ;
-      RECT 2.565 3.315 2.735 5.025 ;
-      RECT 3.500 3.315 3.670 5.025 ;
+      RECT 0.205 3.145 1.275 3.315 ;
+      RECT 0.205 3.315 0.375 5.025 ;
+      RECT 1.105 3.315 1.275 5.025 ;
+      RECT 1.945 3.145 3.015 3.315 ;
+      RECT 1.945 3.315 2.115 5.025 ;
+      RECT 2.845 3.315 3.015 5.025 ;
   END
 END gecas16__c2nand2_2
 

@@ -6,7 +6,7 @@ MACRO gecas16__c2xor2_1
   CLASS CORE ;
   FOREIGN gecas16__c2xor2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.980 BY 5.440 ;
+  SIZE 5.060 BY 5.440 ;
   SYMMETRY X Y ;
   SITE gecas16 ;
   PIN A
@@ -14,15 +14,8 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.965 1.705 1.135 1.785 ;
-        RECT 0.965 1.785 1.235 2.295 ;
-        RECT 4.795 1.705 4.965 2.295 ;
-      LAYER met1 ;
-        RECT 0.905 2.095 1.195 2.140 ;
-        RECT 0.905 2.140 5.025 2.280 ;
-        RECT 0.905 2.280 1.195 2.325 ;
-        RECT 4.735 2.095 5.025 2.140 ;
-        RECT 4.735 2.280 5.025 2.325 ;
+        RECT 1.720 2.125 3.670 2.295 ;
+        RECT 2.445 2.295 2.615 2.635 ;
     END
   END A
   PIN A_N
@@ -30,15 +23,8 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.405 1.445 2.615 1.955 ;
-        RECT 2.405 1.955 2.575 2.035 ;
-        RECT 3.355 1.445 3.525 2.035 ;
-      LAYER met1 ;
-        RECT 2.345 1.415 2.635 1.460 ;
-        RECT 2.345 1.460 3.585 1.600 ;
-        RECT 2.345 1.600 2.635 1.645 ;
-        RECT 3.295 1.415 3.585 1.460 ;
-        RECT 3.295 1.600 3.585 1.645 ;
+        RECT 2.860 2.465 4.750 2.635 ;
+        RECT 3.825 2.635 3.995 2.975 ;
     END
   END A_N
   PIN B
@@ -46,16 +32,8 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.445 1.705 1.615 1.785 ;
-        RECT 1.445 1.785 1.695 2.035 ;
-        RECT 1.525 2.035 1.695 2.295 ;
-        RECT 3.835 1.705 4.005 2.035 ;
-      LAYER met1 ;
-        RECT 1.385 1.755 1.675 1.800 ;
-        RECT 1.385 1.800 4.065 1.940 ;
-        RECT 1.385 1.940 1.675 1.985 ;
-        RECT 3.775 1.755 4.065 1.800 ;
-        RECT 3.775 1.940 4.065 1.985 ;
+        RECT 1.985 1.445 2.155 1.785 ;
+        RECT 1.985 1.785 2.620 1.955 ;
     END
   END B
   PIN B_N
@@ -63,16 +41,8 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.925 1.105 2.095 1.445 ;
-        RECT 1.925 1.445 2.155 1.955 ;
-        RECT 1.925 1.955 2.095 2.035 ;
-        RECT 4.315 1.105 4.485 2.035 ;
-      LAYER met1 ;
-        RECT 1.865 1.075 2.155 1.120 ;
-        RECT 1.865 1.120 4.545 1.260 ;
-        RECT 1.865 1.260 2.155 1.305 ;
-        RECT 4.255 1.075 4.545 1.120 ;
-        RECT 4.255 1.260 4.545 1.305 ;
+        RECT 3.850 1.785 4.455 1.955 ;
+        RECT 4.285 1.445 4.455 1.785 ;
     END
   END B_N
   PIN C
@@ -80,8 +50,8 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 1.800 2.625 2.155 2.955 ;
         RECT 1.985 2.465 2.155 2.625 ;
-        RECT 1.985 2.625 2.225 2.955 ;
         RECT 1.985 2.955 2.155 2.975 ;
     END
   END C
@@ -90,9 +60,9 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.485 1.705 0.655 1.785 ;
-        RECT 0.485 1.785 0.775 2.035 ;
+        RECT 0.605 1.785 0.895 2.035 ;
         RECT 0.605 2.035 0.775 2.295 ;
+        RECT 0.725 1.705 0.895 1.785 ;
     END
   END CB
   PIN VGND
@@ -101,10 +71,10 @@ MACRO gecas16__c2xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.685 0.100 1.855 0.645 ;
-        RECT 4.075 0.100 4.245 0.645 ;
+        RECT 2.370 0.100 2.540 0.645 ;
+        RECT 3.930 0.100 4.100 0.645 ;
       LAYER met1 ;
-        RECT 0.000 -0.480 5.980 0.480 ;
+        RECT 0.000 -0.480 5.060 0.480 ;
     END
   END VGND
   PIN VNB
@@ -120,7 +90,7 @@ MACRO gecas16__c2xor2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.450 6.170 5.630 ;
+        RECT -0.190 2.450 5.250 5.630 ;
     END
   END VPB
   PIN VPWR
@@ -129,9 +99,9 @@ MACRO gecas16__c2xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 2.270 4.695 2.440 5.340 ;
+        RECT 2.010 4.695 2.180 5.340 ;
       LAYER met1 ;
-        RECT 0.000 4.960 5.980 5.920 ;
+        RECT 0.000 4.960 5.060 5.920 ;
     END
   END VPWR
   PIN X
@@ -139,16 +109,13 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.315 0.440 0.645 ;
-        RECT 0.145 0.645 0.315 4.695 ;
-        RECT 0.145 4.695 0.440 5.025 ;
-        RECT 1.570 2.465 1.740 2.955 ;
-      LAYER met1 ;
-        RECT 0.085 2.435 0.375 2.480 ;
-        RECT 0.085 2.480 1.800 2.620 ;
-        RECT 0.085 2.620 0.375 2.665 ;
-        RECT 1.510 2.435 1.800 2.480 ;
-        RECT 1.510 2.620 1.800 2.665 ;
+        RECT 0.485 2.625 0.655 2.705 ;
+        RECT 0.485 2.705 1.235 2.875 ;
+        RECT 0.485 2.875 0.655 2.955 ;
+        RECT 1.065 0.315 1.285 0.645 ;
+        RECT 1.065 0.645 1.235 2.705 ;
+        RECT 1.065 2.875 1.235 4.695 ;
+        RECT 1.065 4.695 1.285 5.025 ;
     END
   END X
   PIN X_N
@@ -156,44 +123,37 @@ MACRO gecas16__c2xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.485 2.625 0.655 2.705 ;
-        RECT 0.485 2.705 1.400 2.875 ;
-        RECT 0.485 2.875 0.655 2.955 ;
-        RECT 1.230 2.875 1.400 5.025 ;
-        RECT 5.490 0.315 5.835 0.645 ;
-        RECT 5.665 0.645 5.835 4.675 ;
-      LAYER met1 ;
-        RECT 1.170 3.455 1.460 3.500 ;
-        RECT 1.170 3.500 5.895 3.640 ;
-        RECT 1.170 3.640 1.460 3.685 ;
-        RECT 5.605 3.455 5.895 3.500 ;
-        RECT 5.605 3.640 5.895 3.685 ;
+        RECT 0.105 2.215 0.435 2.385 ;
+        RECT 0.145 0.315 0.345 0.645 ;
+        RECT 0.145 0.645 0.315 2.215 ;
+        RECT 0.145 2.385 0.315 4.695 ;
+        RECT 0.145 4.695 0.345 5.025 ;
     END
   END X_N
   OBS
     LAYER li1 ;
-      RECT 0.700 4.165 0.870 5.025 ;
-      RECT 0.725 0.315 0.895 0.935 ;
-      RECT 1.750 4.165 1.920 5.025 ;
-      RECT 2.620 0.315 2.790 0.935 ;
-      RECT 3.140 0.315 3.310 0.935 ;
-      RECT 5.035 0.315 5.205 0.935 ;
+      RECT 0.595 0.315 0.765 0.935 ;
+      RECT 0.595 4.165 0.765 5.025 ;
+      RECT 1.560 0.315 1.730 1.275 ;
+      RECT 1.560 4.165 1.730 5.025 ;
+      RECT 3.150 0.315 3.320 0.935 ;
+      RECT 4.710 0.315 4.880 1.275 ;
     LAYER met1 ;
-      RECT 0.640 4.135 0.930 4.180 ;
-      RECT 0.640 4.180 1.980 4.320 ;
-      RECT 0.640 4.320 0.930 4.365 ;
-      RECT 0.665 0.735 0.955 0.780 ;
-      RECT 0.665 0.780 2.850 0.920 ;
-      RECT 0.665 0.920 0.955 0.965 ;
-      RECT 1.690 4.135 1.980 4.180 ;
-      RECT 1.690 4.320 1.980 4.365 ;
-      RECT 2.560 0.735 2.850 0.780 ;
-      RECT 2.560 0.920 2.850 0.965 ;
-      RECT 3.080 0.735 3.370 0.780 ;
-      RECT 3.080 0.780 5.265 0.920 ;
-      RECT 3.080 0.920 3.370 0.965 ;
-      RECT 4.975 0.735 5.265 0.780 ;
-      RECT 4.975 0.920 5.265 0.965 ;
+      RECT 0.535 0.735 0.825 0.780 ;
+      RECT 0.535 0.780 3.380 0.920 ;
+      RECT 0.535 0.920 0.825 0.965 ;
+      RECT 0.535 4.135 0.825 4.180 ;
+      RECT 0.535 4.180 1.790 4.320 ;
+      RECT 0.535 4.320 0.825 4.365 ;
+      RECT 1.500 1.075 1.790 1.120 ;
+      RECT 1.500 1.120 4.940 1.260 ;
+      RECT 1.500 1.260 1.790 1.305 ;
+      RECT 1.500 4.135 1.790 4.180 ;
+      RECT 1.500 4.320 1.790 4.365 ;
+      RECT 3.090 0.735 3.380 0.780 ;
+      RECT 3.090 0.920 3.380 0.965 ;
+      RECT 4.650 1.075 4.940 1.120 ;
+      RECT 4.650 1.260 4.940 1.305 ;
   END
 END gecas16__c2xor2_1
 

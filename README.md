@@ -11,13 +11,13 @@ The cells below are drawn and signed off today. The static support cells and the
 | Cell | Pins | Function | Sites | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|---|---|
 | `gecas16__c2lat_1` | D, C, CB, Y | Y = !D while C is low and CB is high, held while C is high | 4 | 1.840 | 5.440 | 10.010 |
-| `gecas16__c2lat_2` | D, C, CB, Y | as `c2lat_1`, two fingers of every device | 7 | 3.220 | 5.440 | 17.517 |
-| `gecas16__c2nand2_1` | A, B, C, CB, Y | Y = !(A & B), clocked as the latch | 5 | 2.300 | 5.440 | 12.512 |
-| `gecas16__c2nand2_2` | A, B, C, CB, Y | as `c2nand2_1`, two fingers of every device | 9 | 4.140 | 5.440 | 22.522 |
-| `gecas16__c2nor2_1` | A, B, C, CB, Y | Y = !(A \| B), clocked as the latch | 5 | 2.300 | 5.440 | 12.512 |
-| `gecas16__c2nor2_2` | A, B, C, CB, Y | as `c2nor2_1`, two fingers of every device | 9 | 4.140 | 5.440 | 22.522 |
-| `gecas16__c2xor2_1` | A, A_N, B, B_N, C, CB, X, X_N | X = A ^ B and X_N = !(A ^ B), clocked as the latch, with A_N and B_N the complements of A and B | 13 | 5.980 | 5.440 | 32.531 |
-| `gecas16__c2xor2_2` | A, A_N, B, B_N, C, CB, X, X_N | as `c2xor2_1`, two fingers of every device | 25 | 11.500 | 5.440 | 62.560 |
+| `gecas16__c2lat_2` | D, C, CB, Y | as `c2lat_1`, two fingers of every device | 6 | 2.760 | 5.440 | 15.014 |
+| `gecas16__c2nand2_1` | A, B, C, CB, Y | Y = !(A & B), clocked as the latch | 4 | 1.840 | 5.440 | 10.010 |
+| `gecas16__c2nand2_2` | A, B, C, CB, Y | as `c2nand2_1`, two fingers of every device | 7 | 3.220 | 5.440 | 17.517 |
+| `gecas16__c2nor2_1` | A, B, C, CB, Y | Y = !(A \| B), clocked as the latch | 4 | 1.840 | 5.440 | 10.010 |
+| `gecas16__c2nor2_2` | A, B, C, CB, Y | as `c2nor2_1`, two fingers of every device | 7 | 3.220 | 5.440 | 17.517 |
+| `gecas16__c2xor2_1` | A, A_N, B, B_N, C, CB, X, X_N | X = A ^ B and X_N = !(A ^ B), clocked as the latch, with A_N and B_N the complements of A and B | 11 | 5.060 | 5.440 | 27.526 |
+| `gecas16__c2xor2_2` | A, A_N, B, B_N, C, CB, X, X_N | as `c2xor2_1`, two fingers of every device | 20 | 9.200 | 5.440 | 50.048 |
 | `gecas16__tap_1` | none | ntap to VPWR, ptap to VGND | 1 | 0.460 | 5.440 | 2.502 |
 | `gecas16__fill_1`, `_2`, `_4`, `_8` | none | filler | 1, 2, 4, 8 | 0.46 to 3.68 | 5.440 | 2.502 to 20.019 |
 
@@ -28,31 +28,52 @@ Because every C2MOS gate is also a latch, the kit's nearest cells are compared b
 | Gecas cell | Area (um2) | Kit gate | Area (um2) | Kit gate and latch | Area (um2) |
 |---|---|---|---|---|---|
 | `c2lat_1` | 10.010 | | | `dlxtn_1` | 15.014 |
-| `c2lat_2` | 17.517 | | | `dlxtn_2` | 16.266 |
-| `c2nand2_1` | 12.512 | `nand2_1` | 3.754 | `nand2_1` and `dlxtn_1` | 18.768 |
-| `c2nand2_2` | 22.522 | `nand2_2` | 6.256 | `nand2_2` and `dlxtn_2` | 22.522 |
-| `c2nor2_1` | 12.512 | `nor2_1` | 3.754 | `nor2_1` and `dlxtn_1` | 18.768 |
-| `c2nor2_2` | 22.522 | `nor2_2` | 6.256 | `nor2_2` and `dlxtn_2` | 22.522 |
-| `c2xor2_1` | 32.531 | `xor2_1` | 8.758 | `xor2_1` and `dlxtn_1` | 23.773 |
-| `c2xor2_2` | 62.560 | `xor2_2` | 16.266 | `xor2_2` and `dlxtn_2` | 32.531 |
+| `c2lat_2` | 15.014 | | | `dlxtn_2` | 16.266 |
+| `c2nand2_1` | 10.010 | `nand2_1` | 3.754 | `nand2_1` and `dlxtn_1` | 18.768 |
+| `c2nand2_2` | 17.517 | `nand2_2` | 6.256 | `nand2_2` and `dlxtn_2` | 22.522 |
+| `c2nor2_1` | 10.010 | `nor2_1` | 3.754 | `nor2_1` and `dlxtn_1` | 18.768 |
+| `c2nor2_2` | 17.517 | `nor2_2` | 6.256 | `nor2_2` and `dlxtn_2` | 22.522 |
+| `c2xor2_1` | 27.526 | `xor2_1` | 8.758 | `xor2_1` and `dlxtn_1` | 23.773 |
+| `c2xor2_2` | 50.048 | `xor2_2` | 16.266 | `xor2_2` and `dlxtn_2` | 32.531 |
 
 For scale, the kit's `sky130_fd_sc_hd__einvn_1` covers 6.256 um2 (2.30 by 2.72 um).
 
 ### Latch
 
-T1 (pfet, gate C) and T2 (nfet, gate CB) sit next to the output, so a held output is cut off from every internal node. The data devices, gate D, sit next to the rails.
+T1 (pfet, gate C) and T2 (nfet, gate CB) sit next to the output, so a held output is cut off from every internal node. The data devices, gate D, sit next to the rails. In `c2lat_1` the supply contact, the D gate, the split clock column and the output contact follow each other from left to right, with C and CB padded above and below the middle row and the Y pin on the last site.
+
+`c2lat_2` mirrors that strip about one output contact on the boundary between its third and fourth sites, with the D gates joined by a poly bar in the middle row and the clock gates by bars in the upper and lower rows. C and CB are padded on the right clock column only and share the fifth site column at different heights. This leaves the left clock column free, so the D pad sits on the second site column and the output run widens leftward to the Y pin on the third.
 
 ### NAND2 and NOR2
 
-The output run Y lies on the first site, and the clock column, split into C over the pfets and CB under the nfets, follows it. A is the data gate next to the clock devices and B the outer one. The series network (the NAND's nfets, the NOR's pfets) has no contact between the clock device and the supply. In the parallel network the node between the clock device and the data devices is contacted on both sides of the supply contact and tied in li1 past it, in a band beside the pad rows, and the supply contact keeps its licons clear of the tie.
+The output contact lies at the left end of the strips, and the clock column, split into C over the pfets and CB under the nfets, follows it. A is the data gate next to the clock devices and B the outer one. The series network (the NAND's nfets, the NOR's pfets) has no contact between the clock device and the supply, so pins reach into it. In the parallel network the node between the clock device and the data devices is contacted on both sides of the supply contact and tied in li1 past it, in a band beside the pad rows, and the supply contact keeps its licons clear of the tie. A diffusion licon keeps 0.05 um from a gate, which the rules allow inside areaid.sc.
 
-Drive 2 mirrors two such halves about one shared output contact. The two halves take A and B in opposite order, so that an input which turns off while the cell holds disturbs the stack of one half only. A and B each join an inner gate of one half to the outer gate of the other, over met1 above the series network (tracks 3 and 4 in the NAND, 11 and 12 in the NOR), which crosses the output run. The NOR2 vectors take hvt pull-ups (see Width vectors).
+On four sites the Y pin is the first site column. The output run steps to the cell edge where it passes the clock pads, so their licons fit between the run and the A gate. The clock input on the series side (CB in the NAND, C in the NOR) and A run into the series region on the second and third columns, and the other clock input and B share the fourth column at different heights. B's pad lies outward of its gate.
+
+Drive 2 mirrors two such halves about one shared output contact on the fourth site column, on seven sites. The two halves take A and B in opposite order, so that an input which turns off while the cell holds disturbs the stack of one half only. Poly bars join the clock gates in the upper and lower rows, the series-side clock pad sits on the left clock gate and the other on the right one, and the output run passes each pad on its other side. A and B each join an inner gate of one half to the outer gate of the other over met1 above the series network (tracks 3 and 4 in the NAND, 12 and 11 in the NOR), and the li1 legs from the left pads to those tracks are the A and B pins. The NOR2 vectors take hvt pull-ups (see Width vectors).
 
 ### XOR2
 
 The XOR is a differential cascode voltage switch. Two cross-coupled pfets load X and X_N and draw their current through one clocked pfet (gate C). Each output has its own clocked nfet (gate CB) between the output and its own tree. The X tree conducts when A equals B, and the X_N tree when A differs from B. Sign-off's description declares `legal = "(A ^ A_N) & (B ^ B_N) & (C ^ CB)"`.
 
-The nfets form two strips, the X tree from the X contact on the left and the X_N tree ending at the X_N contact on the right, with each tree's top node (tx, txn) contacted twice and tied over met1 track 2. Every nfet gate is 0.48 um from the next, so each has its pad in the lower row. The inputs are joined over met1 (B_N on track 3, A_N on 4, B on 5 and A on 6), and one poly bar in the middle row joins the CB gates. The pfets sit at the X end: the X_N-gated load beside the X contact, and the X-gated load and the clocked pfet in a second strip whose source ties to the first over met1 track 12. The X_N net reaches them over track 10 and the X feedback runs on track 7. Drive 2 mirrors a second core about the shared X run, with X_N runs at both ends and C joined over track 8. The XOR therefore blocks met1 tracks 2 to 8 and 10 along most of its width for routing over it. The vector of `c2xor2_2` takes hvt pfets (see Width vectors).
+The nfet network has four nodes of odd degree (X, X_N, tx and txn), so it takes two strips. In `c2xor2_1` the short strip holds the X_N clocked nfet (X_N, CB, txn), and the long one runs X, CB, tx, then A, B, ground, B, A_N, txn, A, B_N, ground, B_N, A_N and tx again. Each tree's top node is contacted twice and tied over met1, txn on track 2 and tx on track 3. The B and B_N gate pairs that share a ground contact are joined by poly bridges just above the widest nfets, with their pads on the ground contact's column, and A and A_N reach their pads in the rows above the bridges, where li1 bands join each input's two gates. The pfets sit over the short strip and the start of the long one: the X-gated load beside the X_N contact, and the X_N-gated load and the clocked pfet in a second strip that starts at the X contact. Their sources tie over met1 track 12. The pins are X_N, CB and X on the first three site columns, B and C sharing the fifth at different heights, A on the sixth, A_N on the ninth and B_N on the tenth.
+
+`c2xor2_2` holds two fingers of every device on 20 sites, again in two strips. The first is tx0, CB, X, CB, tx1, and the second is txn0, CB, X_N, CB, txn1 followed by both trees, which share their ground contacts. The four tree ties take met1 tracks 2 to 5, and the pfet ties tracks 12 and 13.
+
+### Footprints
+
+A cell's width is set by the diffusion strips of its gate columns. Inside areaid.sc a diffusion licon keeps 0.05 um from a gate (licon.11a) and sits 0.04 um inside the diffusion's end (licon.5a), so a strip ends 0.335 um past its last gate's centre. Gates of equal width are 0.36 um apart with no contact between them (poly.2) and 0.42 um across a contact. The loop sizes the data and the clock devices apart, and two devices of different width next to each other are 0.475 um apart, because the wider one's diffusion reaches 0.25 um past its gate over its whole width (poly.7) and the narrower one's poly keeps 0.075 um from it (poly.4). Diffusion keeps 0.135 um from both cell edges (half of difftap.3), and two strips keep 0.27 um apart. Every footprint holds a width step in every series pair, in both directions, which `make widest` checks.
+
+| Cell | Strips (gate columns) | Diffusion and keep-outs (um) | Least sites | Sites |
+|---|---|---|---|---|
+| `c2lat_1` | supply, D, C, Y | 1.415 | 4 | 4 |
+| `c2lat_2` | supply, D, C, Y, C, D, supply | 2.310 | 6 | 6 |
+| `c2nand2_1`, `c2nor2_1` | Y, T, node, A, supply, B, node | 1.835 | 4 | 4 |
+| `c2nand2_2`, `c2nor2_2` | two such halves about one Y contact | 3.160 | 7 | 7 |
+| `c2xor2_1` | 10 nfets in two strips (see XOR2) | 5.055 | 11 | 11 |
+| `c2xor2_2` | 20 nfets in two strips | 9.015 | 20 | 20 |
+
+The latch does not reach 3 sites, nor `c2lat_2` 5. Each latch strip holds two width steps' worth of series gates between its contacts. `c2lat_1` needs 1.145 um of diffusion between the keep-outs, and 3 sites leave 1.11 um. `c2lat_2` needs 2.04 um, and 5 sites leave 2.03 um. With the data and clock devices of a stack kept equal in width, the latch would fit 3 sites and `c2lat_2` 5, but the loop would then lose a group of each stack. Both cases stand in `signoff/pending`.
 
 ## Template gecas16
 
@@ -67,7 +88,7 @@ The nfets form two strips, the X tree from the X contact on the left and the X_N
 | Markers | areaid.standardc and prBoundary over the cell |
 | Taps | none in logic cells, tied by `gecas16__tap_1` |
 
-Nfets grow up from y = 0.27 um and pfets down from y = 5.07 um. Between them lie three rows of poly contacts (y = 1.87, 2.33 and 2.79 um) for gates that cross only the nfets, gates shared by both rows, and gates that cross only the pfets. A finger holds an nfet up to 1.325 um and a pfet up to 1.96 um wide, and `gecas` refuses a wider one.
+Nfets grow up from y = 0.27 um and pfets down from y = 5.07 um. Between them lie three rows of poly contacts (y = 1.87, 2.33 and 2.79 um) for gates that cross only the nfets, gates shared by both rows, and gates that cross only the pfets. The XOR's nfet inputs take their pads at y = 1.87, 2.21 and 2.55 um instead, one met1 track apart, because none of its gates crosses both rows. A finger holds an nfet up to 1.325 um and a pfet up to 1.96 um wide, and `gecas` refuses a wider one.
 
 ## Getting started
 
@@ -80,7 +101,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off every C2MOS cell at its widest fingers (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -106,7 +127,7 @@ width = 0.420
 
 The groups of the latch, NAND2 and NOR2 are `data_p` (pull-up, the data gates), `clock_p` (T1), `clock_n` (T2) and `data_n` (pull-down, the data gates). The groups of the XOR are `clock_p` (the clocked pfet), `cross_p` (the two cross-coupled loads), `clock_n` (the two clocked nfets) and `data_n` (the eight tree nfets). Drive 2 has two fingers of each group.
 
-Every committed vector has every device at 0.42 um, which is the least width that the kit's combined models bin for `nfet_01v8`. The latch, NAND2 and `c2xor2_1` vectors are the loop's uniform start, with standard pfets. The NOR2 vectors and that of `c2xor2_2` take hvt pfets, because with standard pfets their held 0 leaks up through the pull-up past 10 % of VDD within sign-off's logic sequence at 125 C, and the logic check cannot be left open. The uniform start of every cell is kept in `tests/cases/sizes_uniform` (the loop starts from it, not from the committed file), and the figures of its logic run are under Tests.
+Every committed vector has every device at 0.42 um, which is the least width that the kit's combined models bin for `nfet_01v8`. The latch, NAND2 and XOR2 vectors are the loop's uniform start, with standard pfets. The NOR2 vectors take hvt pfets, because with standard pfets their held 0 leaks up through the pull-up past 10 % of VDD within sign-off's logic sequence at 125 C, and the logic check cannot be left open. The uniform start of every cell is kept in `tests/cases/sizes_uniform` (the loop starts from it, not from the committed file), and the figures of its logic run are under Tests.
 
 A width below 0.42 um, off the 5 nm grid or wider than a finger of the footprint, an unknown or missing group, a flavour other than `standard` or `hvt`, hvt and standard pfets in one cell, or a file that is not TOML stops `gecas` with a message that names the file and the entry, and nothing is written.
 
@@ -132,7 +153,7 @@ Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, 
 | `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
-| `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`), the latch `c2lat_1`, the NOR2 and the XOR2 with hvt pfets |
+| `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |
 
 Magic derives the implants, npc and markers when it writes GDS, so the Magic readback compares the layers that it paints (diff, tap, poly, licon1, li1, mcon, met1, nwell) and says so when it runs.
