@@ -21,20 +21,20 @@ The cells below are drawn and signed off today. The static support cells and the
 | `gecas16__tap_1` | none | ntap to VPWR, ptap to VGND | 1 | 0.460 | 5.440 | 2.502 |
 | `gecas16__fill_1`, `_2`, `_4`, `_8` | none | filler | 1, 2, 4, 8 | 0.46 to 3.68 | 5.440 | 2.502 to 20.019 |
 
-Every cell has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets.
+Every cell has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets (commit 4fb3918).
 
-Because every C2MOS gate is also a latch, the kit's nearest cells are compared both alone and together with the kit's latch `sky130_fd_sc_hd__dlxtn`. The kit's figures are the SIZE lines of its LEF. The kit's `xor2` has one output, and the Gecas XOR gives both X and X_N.
+Because every C2MOS gate is also a latch, the kit's nearest cells are compared both alone and together with the kit's latch `sky130_fd_sc_hd__dlxtn` (12 sites at drive 1, 13 at drive 2). The Gecas figures are sign-off's `area_um2` in the clean-clone CI run of commit 4fb3918, and the kit's figures are the SIZE lines of its LEF, on its 2.72 um row of the same 0.46 um sites. The kit's `xor2` has one output, and the Gecas XOR gives both X and X_N.
 
-| Gecas cell | Area (um2) | Kit gate | Area (um2) | Kit gate and latch | Area (um2) |
-|---|---|---|---|---|---|
-| `c2lat_1` | 10.010 | | | `dlxtn_1` | 15.014 |
-| `c2lat_2` | 15.014 | | | `dlxtn_2` | 16.266 |
-| `c2nand2_1` | 10.010 | `nand2_1` | 3.754 | `nand2_1` and `dlxtn_1` | 18.768 |
-| `c2nand2_2` | 17.517 | `nand2_2` | 6.256 | `nand2_2` and `dlxtn_2` | 22.522 |
-| `c2nor2_1` | 10.010 | `nor2_1` | 3.754 | `nor2_1` and `dlxtn_1` | 18.768 |
-| `c2nor2_2` | 17.517 | `nor2_2` | 6.256 | `nor2_2` and `dlxtn_2` | 22.522 |
-| `c2xor2_1` | 27.526 | `xor2_1` | 8.758 | `xor2_1` and `dlxtn_1` | 23.773 |
-| `c2xor2_2` | 50.048 | `xor2_2` | 16.266 | `xor2_2` and `dlxtn_2` | 32.531 |
+| Gecas cell | Sites | Width (um) | Area (um2) | Kit gate | Sites | Area (um2) | Kit gate and latch | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| `c2lat_1` | 4 | 1.840 | 10.010 | | | | `dlxtn_1` | 15.014 |
+| `c2lat_2` | 6 | 2.760 | 15.014 | | | | `dlxtn_2` | 16.266 |
+| `c2nand2_1` | 4 | 1.840 | 10.010 | `nand2_1` | 3 | 3.754 | `nand2_1` and `dlxtn_1` | 18.768 |
+| `c2nand2_2` | 7 | 3.220 | 17.517 | `nand2_2` | 5 | 6.256 | `nand2_2` and `dlxtn_2` | 22.522 |
+| `c2nor2_1` | 4 | 1.840 | 10.010 | `nor2_1` | 3 | 3.754 | `nor2_1` and `dlxtn_1` | 18.768 |
+| `c2nor2_2` | 7 | 3.220 | 17.517 | `nor2_2` | 5 | 6.256 | `nor2_2` and `dlxtn_2` | 22.522 |
+| `c2xor2_1` | 11 | 5.060 | 27.526 | `xor2_1` | 7 | 8.758 | `xor2_1` and `dlxtn_1` | 23.773 |
+| `c2xor2_2` | 20 | 9.200 | 50.048 | `xor2_2` | 13 | 16.266 | `xor2_2` and `dlxtn_2` | 32.531 |
 
 For scale, the kit's `sky130_fd_sc_hd__einvn_1` covers 6.256 um2 (2.30 by 2.72 um).
 
@@ -62,7 +62,7 @@ The nfet network has four nodes of odd degree (X, X_N, tx and txn), so it takes 
 
 ### Footprints
 
-A cell's width is set by the diffusion strips of its gate columns. Inside areaid.sc a diffusion licon keeps 0.05 um from a gate (licon.11a) and sits 0.04 um inside the diffusion's end (licon.5a), so a strip ends 0.335 um past its last gate's centre. Gates of equal width are 0.36 um apart with no contact between them (poly.2) and 0.42 um across a contact. The loop sizes the data and the clock devices apart, and two devices of different width next to each other are 0.475 um apart, because the wider one's diffusion reaches 0.25 um past its gate over its whole width (poly.7) and the narrower one's poly keeps 0.075 um from it (poly.4). Diffusion keeps 0.135 um from both cell edges (half of difftap.3), and two strips keep 0.27 um apart. Every footprint holds a width step in every series pair, in both directions, which `make widest` checks.
+A cell's width is set by the diffusion strips of its gate columns. Inside areaid.sc a diffusion licon keeps 0.05 um from a gate (licon.11a) and sits 0.04 um inside the diffusion's end (licon.5a), so a strip ends 0.335 um past its last gate's centre. Gates of equal width are 0.36 um apart with no contact between them (poly.2) and 0.42 um across a contact. The loop sizes the data and the clock devices apart, and two devices of different width next to each other are 0.475 um apart, because the wider one's diffusion reaches 0.25 um past its gate over its whole width (poly.7) and the narrower one's poly keeps 0.075 um from it (poly.4). Diffusion keeps 0.135 um from both cell edges (half of difftap.3), and two strips keep 0.27 um apart. Every footprint holds the widest finger of every group (1.325 um nfets, 1.96 um pfets), so no cell's ladder is cut, and a width step in every series pair in both directions. `make widest` checks both.
 
 | Cell | Strips (gate columns) | Diffusion and keep-outs (um) | Least sites | Sites |
 |---|---|---|---|---|
@@ -172,19 +172,17 @@ Sign-off's logic check simulates each cell from its Verilog model before any Lib
 
 Two probes are kept as cases with their figures. Neither runs in CI, and both stand in `signoff/pending` until a bench with stated limits replaces them.
 
-- `tests/cases/review/hold_disturb.sp` moves the inputs while a cell holds, on the extracted netlists at ff, 125 C and 1.95 V with a 2 fF load. When the data transistor next to a clocked transistor turns off while the rest of its stack is already off, its channel charge drives the floating stack node past the rail, and the clocked transistor conducts briefly. The held output of `c2nand2_2` moves by up to 0.214 V and that of `c2nor2_2` by up to 0.197 V (`tests/cases/review/hold_disturb.md`). The halves of the drive 2 cells take A and B in opposite order, so one input turning off disturbs one half only, and sign-off's logic check passes every cell.
-- The uniform start with standard pfets (`tests/cases/sizes_uniform`) fails sign-off's logic check on the NOR2 cells and on `c2xor2_2`, which is why their committed vectors take hvt pfets. The table gives the held 0 that the check read 5.4 ns into the failing step, with its limit of 10 % of VDD, in a run on commit 9fe863c. You can repeat the run with `make views BUILD=build/uniform SIZES=tests/cases/sizes_uniform` and `signoff run signoff/gecas.toml -D views=build/uniform --only pex,logic --out build/signoff/uniform`.
+- `tests/cases/review/hold_disturb.sp` moves the inputs while a cell holds, on the extracted netlists at ff, 125 C and 1.95 V with a 2 fF load. When the data transistor next to a clocked transistor turns off while the rest of its stack is already off, its channel charge drives the floating stack node past the rail, and the clocked transistor conducts briefly. The held output of `c2nand2_2` moves by up to 0.241 V and that of `c2nor2_2` by up to 0.218 V (`tests/cases/review/hold_disturb.md`). Both rose when the drive 2 cells were redrawn onto 7 sites, because their output node lost diffusion capacitance. The halves of the drive 2 cells take A and B in opposite order, so one input turning off disturbs one half only, and sign-off's logic check passes every cell.
+- The uniform start with standard pfets (`tests/cases/sizes_uniform`) fails sign-off's logic check on the NOR2 cells, which is why their committed vectors take hvt pfets. The table gives the held 0 that the check read 5.4 ns into the failing step, with its limit of 10 % of VDD, in a run on commit 4fb3918. The XOR2 cells pass with standard pfets. `c2xor2_2` failed on its earlier 25-site drawing, and on 20 sites its vector is the uniform start again. You can repeat the run with `make views BUILD=build/uniform SIZES=tests/cases/sizes_uniform` and `signoff run signoff/gecas.toml -D views=build/uniform --only pex,logic --out build/signoff/uniform`.
 
 | Cell | Corner | Held 0 (V) | Limit (V) |
 |---|---|---|---|
-| `c2nor2_1` | `fs_125C_1v95` | 0.200 | 0.195 |
-| `c2nor2_1` | `ff_125C_1v95` | 0.197 | 0.195 |
-| `c2nor2_2` | `fs_125C_1v95` | 0.286 | 0.195 |
-| `c2nor2_2` | `ff_125C_1v95` | 0.281 | 0.195 |
-| `c2nor2_2` | `fs_125C_1v60` | 0.222 | 0.160 |
-| `c2xor2_2` | `fs_125C_1v95` | 0.240 | 0.195 |
-| `c2xor2_2` | `ff_125C_1v95` | 0.219 | 0.195 |
-| `c2xor2_2` | `fs_125C_1v60` | 0.205 | 0.160 |
+| `c2nor2_1` | `fs_125C_1v95` | 0.214 | 0.195 |
+| `c2nor2_1` | `ff_125C_1v95` | 0.210 | 0.195 |
+| `c2nor2_1` | `fs_125C_1v60` | 0.169 | 0.160 |
+| `c2nor2_2` | `fs_125C_1v95` | 0.312 | 0.195 |
+| `c2nor2_2` | `ff_125C_1v95` | 0.301 | 0.195 |
+| `c2nor2_2` | `fs_125C_1v60` | 0.245 | 0.160 |
 
 ## Budgets
 
@@ -192,16 +190,16 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 26.1 | 68.9 |
-| Unit tests and readback | (in the above) | 15.0 | 26.5 |
-| Draw, schematics, view reading | 3 | 10.6 | 10.3 |
-| Widest fingers sign-off | | 21.3 | 53.3 |
-| `signoff run`, whole, with the three faults | 50 | 124.2 | 578.2 |
+| Install and build | 6 | 26.0 | 66.3 |
+| Unit tests and readback | (in the above) | 14.3 | 25.7 |
+| Draw, schematics, view reading | 3 | 12.1 | 11.8 |
+| Widest fingers and width steps, three sign-off runs | | 50.4 | 138.8 |
+| `signoff run`, whole, with the three faults | 50 | 117.1 | 533.2 |
 | Characterisation, 2 corners | 45 | not built yet | |
 | Row netlist test, place and route | 5 | not built yet | |
-| Whole `.ci/run` | 109 | 198.0 | 738.1 |
+| Whole `.ci/run` | 109 | 221.0 | 777.0 |
 
-The figures come from `.ci/run` on a clean clone of commit 9fe863c, with an empty HOME, on this project's 8-core machine. The whole run used 12.3 CPU-minutes, most of it in sign-off's logic and faults checks, so on a 2-core machine it needs about 6 minutes. The characterisation and the row, which hold most of the plan, are still to come.
+The figures come from `.ci/run` on a clean clone of commit 4fb3918, with an empty HOME, on this project's 8-core machine. The whole run used 13.0 CPU-minutes, most of it in sign-off's logic and faults checks and the three `make widest` runs, so on a 2-core machine it needs about 7 minutes. The characterisation and the row, which hold most of the plan, are still to come.
 
 ## Packages
 
