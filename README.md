@@ -73,7 +73,7 @@ A cell's width is set by the diffusion strips of its gate columns. Inside areaid
 | `c2xor2_1` | 10 nfets in two strips (see XOR2) | 5.055 | 11 | 11 |
 | `c2xor2_2` | 20 nfets in two strips | 9.015 | 20 | 20 |
 
-The latch does not reach 3 sites, nor `c2lat_2` 5. Each latch strip holds two width steps' worth of series gates between its contacts. `c2lat_1` needs 1.145 um of diffusion between the keep-outs, and 3 sites leave 1.11 um. `c2lat_2` needs 2.04 um, and 5 sites leave 2.03 um. With the data and clock devices of a stack kept equal in width, the latch would fit 3 sites and `c2lat_2` 5, but the loop would then lose a group of each stack. Both cases stand in `signoff/pending`.
+The latch does not reach the 3 sites asked for, nor `c2lat_2` 5. A latch strip puts its D and C gates in series with no contact between them, so each width step costs its full 0.475 um. `c2lat_1` needs 1.145 um of diffusion between the keep-outs, and 3 sites leave 1.11 um. `c2lat_2` needs 2.04 um, and 5 sites leave 2.03 um. With the data and clock devices of a stack kept equal in width, the latch would fit 3 sites and `c2lat_2` 5, but the loop would then lose a group of each stack. Both cases stand in `signoff/pending`.
 
 ## Template gecas16
 
