@@ -14,7 +14,7 @@ MACRO gecas16__c2lat_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.165 0.775 2.495 ;
+        RECT 0.530 2.165 0.775 2.495 ;
         RECT 0.605 2.125 0.775 2.165 ;
         RECT 0.605 2.495 0.775 2.635 ;
     END
@@ -41,7 +41,7 @@ MACRO gecas16__c2lat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 0.100 0.540 0.645 ;
+        RECT 0.380 0.100 0.550 0.645 ;
       LAYER met1 ;
         RECT 0.000 -0.480 1.840 0.480 ;
     END
@@ -68,7 +68,7 @@ MACRO gecas16__c2lat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.370 4.695 0.540 5.340 ;
+        RECT 0.380 4.695 0.550 5.340 ;
       LAYER met1 ;
         RECT 0.000 4.960 1.840 5.920 ;
     END

@@ -42,8 +42,8 @@ MACRO gecas16__c2lat_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.260 0.100 0.430 0.645 ;
-        RECT 2.330 0.100 2.500 0.645 ;
+        RECT 0.270 0.100 0.440 0.645 ;
+        RECT 2.320 0.100 2.490 0.645 ;
       LAYER met1 ;
         RECT 0.000 -0.480 2.760 0.480 ;
     END
@@ -70,8 +70,8 @@ MACRO gecas16__c2lat_2
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.260 4.695 0.430 5.340 ;
-        RECT 2.330 4.695 2.500 5.340 ;
+        RECT 0.270 4.695 0.440 5.340 ;
+        RECT 2.320 4.695 2.490 5.340 ;
       LAYER met1 ;
         RECT 0.000 4.960 2.760 5.920 ;
     END

@@ -19,14 +19,9 @@ const GROUPS: &[Group] = &[
 
 pub const NAMES: [&str; 4] = ["gecas16__c2nand2_1", "gecas16__c2nand2_2", "gecas16__c2nor2_1", "gecas16__c2nor2_2"];
 
-/// Diffusion licon to gate inside areaid.sc (licon.11a).
-const CONTACT_TO_GATE: Coord = HALF_GATE + 50 + LICON / 2;
-
-/// Clock gate to inner data gate across the node contact. The wider device
-/// keeps 0.25 um of diffusion past its gate and then 0.075 um to the other
-/// gate's poly, which takes 0.475 um; the extra 5 nm lets the inner pad sit
-/// diagonally between the two clock pads.
-const CLOCK_TO_INNER: Coord = HALF_GATE + SD_EXTENSION + POLY_TO_DIFF + HALF_GATE + 5;
+/// Clock gate to inner data gate across the node contact: a width step, and
+/// 5 nm more so that the inner pad sits diagonally between the clock pads.
+const CLOCK_TO_INNER: Coord = STEP_PITCH + 5;
 
 /// Li1 and poly keep these distances from the cell's sides.
 const LI_KEEPOUT: Coord = 85;
@@ -58,15 +53,15 @@ struct Half {
 impl Half {
     fn new(output: Coord, dir: Coord, inner_net: &'static str) -> Half {
         let at = |offset: Coord| output + dir * offset;
-        let inner = CONTACT_TO_GATE + CLOCK_TO_INNER;
+        let inner = GATE_TO_CONTACT + CLOCK_TO_INNER;
         Half {
             dir,
-            clock: at(CONTACT_TO_GATE),
-            node: at(2 * CONTACT_TO_GATE),
+            clock: at(GATE_TO_CONTACT),
+            node: at(2 * GATE_TO_CONTACT),
             inner: at(inner),
-            supply: at(inner + CONTACT_TO_GATE),
-            outer: at(inner + 2 * CONTACT_TO_GATE),
-            end: at(inner + 3 * CONTACT_TO_GATE),
+            supply: at(inner + GATE_TO_CONTACT),
+            outer: at(inner + 2 * GATE_TO_CONTACT),
+            end: at(inner + 3 * GATE_TO_CONTACT),
             inner_net,
         }
     }
@@ -251,17 +246,6 @@ fn pad_over(cell: &mut Cell, x: Coord, y: Coord, gate: Coord, net: &str) -> Rect
     poly_contact(cell, x, y, x0, x1, net)
 }
 
-/// A poly contact whose li1 reaches 0.08 um past the licon sideways rather
-/// than up and down, so it stays one licon high.
-fn flat_pad(cell: &mut Cell, x: Coord, y: Coord, net: &str) -> Rect {
-    let half = LICON / 2 + PAD_END;
-    cell.add(Layer::Poly, Rect::new(x - PAD_HALF, y - half, x + PAD_HALF, y + half));
-    cell.add(Layer::Licon, Rect::centred(x, y, LICON, LICON));
-    let li = Rect::new(x - LICON / 2 - LI_ENCLOSURE, y - LICON / 2, x + LICON / 2 + LI_ENCLOSURE, y + LICON / 2);
-    cell.add_net(Layer::Li1, li, net);
-    li
-}
-
 /// Drive 1 on four sites: Y on the first site column, the near clock input
 /// and A reaching into the series region on the second and third, the far
 /// clock input and B sharing the fourth at different heights.
@@ -283,7 +267,8 @@ fn pads_drive1(cell: &mut Cell, side: &Side, half: &Half, y_n: Rect, y_p: Rect) 
 
     // Pad A in the middle row, pin on the third column
     let column = site_centre(2);
-    let a = flat_pad(cell, half.inner, ROW_MID, "A");
+    // Keep A's li1 one licon high, reaching past the licon sideways
+    let a = pad(cell, half.inner, ROW_MID, POLY_TALL, LI_WIDE, "A");
     cell.add_net(Layer::Li1, Rect::new(a.x0, a.y0, column + LICON / 2, a.y1), "A");
     let (y0, y1) = side.toward_series(a, reach);
     pin_stripe(cell, column, y0, y1, "A");
@@ -335,31 +320,25 @@ fn pads_drive2(cell: &mut Cell, side: &Side, halves: &[Half], y_n: Rect, y_p: Re
     let (y0, y1) = side.far_pin();
     pin_stripe(cell, column, y0, y1, side.far_clock);
 
-    // Join A over met1, with the left leg on the second column as its pin
-    let track = side.input_track("A");
-    let column = site_centre(1);
-    let a = pad_over(cell, left.inner, side.far, left.inner, "A");
-    cell.add_net(Layer::Li1, Rect::new(column - LICON / 2, a.y0, a.x1, a.y1), "A");
-    let (y0, y1) = side.toward_series(a, track);
-    pin_stripe(cell, column, y0, y1, "A");
-    mcon(cell, column, track);
-    let a_right = pad_over(cell, right.outer, side.far, right.outer, "A");
-    mcon_landing(cell, a_right, right.outer, track, "A");
-    track_wire(cell, &[column, right.outer], track, "A");
+    // Join A with its left leg on the second column, and B with its left pad
+    // beside the cell edge and its leg on the first column
+    join_input(cell, side, "A", site_centre(1), (left.inner, left.inner), right.outer, side.far);
+    join_input(cell, side, "B", site_centre(0), (POLY_KEEPOUT + PAD_HALF, left.outer), right.inner, side.near);
+}
 
-    // Join B over met1, with the left pad beside the cell edge and its leg
-    // on the first column as its pin
-    let track = side.input_track("B");
-    let column = site_centre(0);
-    let x = POLY_KEEPOUT + PAD_HALF;
-    let b = pad_over(cell, x, side.near, left.outer, "B");
-    cell.add_net(Layer::Li1, Rect::new(column - LICON / 2, b.y0, b.x1, b.y1), "B");
-    let (y0, y1) = side.toward_series(b, track);
-    pin_stripe(cell, column, y0, y1, "B");
+/// Joins a drive-2 input over met1: the left pad at `left.0` on the gate at
+/// `left.1`, whose li1 leg on `column` is the pin, and the right pad on the
+/// gate at `right`, both in `row`.
+fn join_input(cell: &mut Cell, side: &Side, net: &str, column: Coord, left: (Coord, Coord), right: Coord, row: Coord) {
+    let track = side.input_track(net);
+    let li = pad_over(cell, left.0, row, left.1, net);
+    cell.add_net(Layer::Li1, Rect::new(column - LICON / 2, li.y0, li.x1, li.y1), net);
+    let (y0, y1) = side.toward_series(li, track);
+    pin_stripe(cell, column, y0, y1, net);
     mcon(cell, column, track);
-    let b_right = pad_over(cell, right.inner, side.near, right.inner, "B");
-    mcon_landing(cell, b_right, right.inner, track, "B");
-    track_wire(cell, &[column, right.inner], track, "B");
+    let right_li = pad_over(cell, right, row, right, net);
+    mcon_landing(cell, right_li, right, track, net);
+    track_wire(cell, &[column, right], track, net);
 }
 
 /// The parallel network: the clock device and the two data devices share

@@ -17,16 +17,8 @@ const GROUPS: &[Group] = &[
     Group { name: "data_n", kind: Kind::N },
 ];
 
-/// Gate pitch across an uncontacted node. With 0.25 um of diffusion past
-/// each gate, a wider neighbour still clears the narrower gate's poly by
-/// 0.075 um (poly.4), so the two devices of a stack may differ in width.
-const STACK_PITCH: Coord = 480;
-
 /// Clock gate to output contact, so the clock pad's li1 clears the output's.
 const CLOCK_TO_OUTPUT: Coord = 340;
-
-/// Data gate to supply contact (licon.11).
-const DATA_TO_SUPPLY: Coord = HALF_GATE + 55 + LICON / 2;
 
 /// Offset of the data gate's licon from its gate, so its pad clears the
 /// clock gate's pads.
@@ -49,8 +41,8 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
 
     // Gate columns
     let clock = site_centre(2);
-    let data = clock - STACK_PITCH;
-    let supply = data - DATA_TO_SUPPLY;
+    let data = clock - STEP_PITCH;
+    let supply = data - GATE_TO_CONTACT;
     let output = clock + CLOCK_TO_OUTPUT;
 
     // Diffusion
@@ -107,8 +99,8 @@ fn draw_drive2(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     // Gate columns, symmetric about the output
     let output = cell.width / 2;
     let clocks = [output - CLOCK_TO_OUTPUT, output + CLOCK_TO_OUTPUT];
-    let datas = [clocks[0] - STACK_PITCH, clocks[1] + STACK_PITCH];
-    let supplies = [datas[0] - DATA_TO_SUPPLY, datas[1] + DATA_TO_SUPPLY];
+    let datas = [clocks[0] - STEP_PITCH, clocks[1] + STEP_PITCH];
+    let supplies = [datas[0] - GATE_TO_CONTACT, datas[1] + GATE_TO_CONTACT];
 
     // Diffusion, one strip a row
     for (kind, w_data, w_clock) in [(Kind::P, w_data_p, w_clock_p), (Kind::N, w_data_n, w_clock_n)] {

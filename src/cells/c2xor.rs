@@ -19,19 +19,6 @@ const GROUPS: &[Group] = &[
 
 pub const NAMES: [&str; 2] = ["gecas16__c2xor2_1", "gecas16__c2xor2_2"];
 
-/// Gate centre to diffusion licon centre inside areaid.sc (licon.11a).
-pub const CONTACT_PITCH: Coord = HALF_GATE + 50 + LICON / 2;
-
-/// Gate pitches along a strip: no contact between equal widths (poly.2),
-/// a contact between equal widths, and a width step (poly.7, then poly.4).
-pub const OPEN_PITCH: Coord = GATE_LENGTH + POLY_SPACING;
-pub const CONTACTED_PITCH: Coord = 2 * CONTACT_PITCH;
-pub const STEP_PITCH: Coord = GATE_LENGTH + SD_EXTENSION + POLY_TO_DIFF;
-
-/// Diffusion break between two strips (difftap.3), and poly spacing (poly.2).
-pub const BREAK: Coord = 270;
-const POLY_SPACING: Coord = 210;
-
 /// Pad rows of the nfet inputs, one met1 track apart: the B and B_N bridges,
 /// then A, then A_N.
 const LEVEL_1: Coord = met1_track(5);
@@ -84,20 +71,7 @@ fn draw(spec: &CellSpec, sizes: &Sizes) -> Result<Cell> {
     Ok(cell)
 }
 
-/// A poly pad around the licon at (x, y), with li1 over the licon. `poly`
-/// and `li` give the pad's and the li1's reach past the licon's centre.
-fn pad(cell: &mut Cell, x: Coord, y: Coord, poly: Rect, li: Rect, net: &str) {
-    cell.add(Layer::Poly, Rect::new(x + poly.x0, y + poly.y0, x + poly.x1, y + poly.y1));
-    cell.add(Layer::Licon, Rect::centred(x, y, LICON, LICON));
-    cell.add_net(Layer::Li1, Rect::new(x + li.x0, y + li.y0, x + li.x1, y + li.y1), net);
-}
-
-/// Pad shapes: 0.08 um of enclosure across (wide) or along (tall) the row.
 const HALF: Coord = LICON / 2;
-const POLY_WIDE: Rect = Rect { x0: -HALF - PAD_END, y0: -HALF - PAD_SIDE, x1: HALF + PAD_END, y1: HALF + PAD_SIDE };
-const POLY_TALL: Rect = Rect { x0: -HALF - PAD_SIDE, y0: -HALF - PAD_END, x1: HALF + PAD_SIDE, y1: HALF + PAD_END };
-const LI_WIDE: Rect = Rect { x0: -HALF - LI_ENCLOSURE, y0: -HALF, x1: HALF + LI_ENCLOSURE, y1: HALF };
-const LI_TALL: Rect = Rect { x0: -HALF, y0: -HALF - LI_ENCLOSURE, x1: HALF, y1: HALF + LI_ENCLOSURE };
 
 fn poly(cell: &mut Cell, x0: Coord, y0: Coord, x1: Coord, y1: Coord) {
     cell.add(Layer::Poly, Rect::new(x0, y0, x1, y1));
@@ -521,19 +495,19 @@ mod tests {
 
     /// Sites for a row of strips with the given diffusion in total.
     fn sites(diffusion: Coord, strips: Coord) -> Coord {
-        let width = diffusion + (strips - 1) * BREAK + 2 * EDGE_KEEPOUT;
+        let width = diffusion + (strips - 1) * DIFF_SPACING + 2 * EDGE_KEEPOUT;
         (width + SITE_WIDTH - 1) / SITE_WIDTH
     }
 
     #[test]
     fn pitches_follow_the_rules() {
-        assert_eq!(CONTACT_PITCH, 210);
+        assert_eq!(GATE_TO_CONTACT, 210);
         assert_eq!((OPEN_PITCH, CONTACTED_PITCH, STEP_PITCH), (360, 420, 475));
     }
 
     #[test]
     fn footprints_are_the_least_that_the_pitches_allow() {
-        let end = CONTACT_PITCH + LICON / 2 + DIFF_END_ENCLOSURE;
+        let end = GATE_TO_CONTACT + LICON / 2 + DIFF_END_ENCLOSURE;
 
         // Drive 1: four strip ends, four open nodes, two ground passes, one
         // tree node between data gates and one width step

@@ -53,8 +53,17 @@ pub const PFET_MAX: Coord = PDIFF_TOP - (ROW_HIGH + LICON / 2 + PC_TO_PDIFF);
 /// Least device width: the kit's combined models have no nfet_01v8 bin below it.
 pub const WIDTH_MIN: Coord = 420;
 
-/// Gate centre to the centre of a diffusion licon (licon.11).
-pub const GATE_TO_CONTACT: Coord = HALF_GATE + 55 + LICON / 2;
+/// Gate centre to the centre of a diffusion licon, which may keep 0.05 um
+/// from the gate inside areaid.sc (licon.11a).
+pub const GATE_TO_CONTACT: Coord = HALF_GATE + 50 + LICON / 2;
+
+/// Gate pitches along a strip: equal widths with no contact between them,
+/// equal widths across a contact, and a width step. At a step the wider
+/// device's 0.25 um of diffusion past its gate (poly.7) keeps 0.075 um from
+/// the narrower gate's poly (poly.4).
+pub const OPEN_PITCH: Coord = GATE_LENGTH + POLY_SPACING;
+pub const CONTACTED_PITCH: Coord = 2 * GATE_TO_CONTACT;
+pub const STEP_PITCH: Coord = GATE_LENGTH + SD_EXTENSION + POLY_TO_DIFF;
 
 /// Diffusion beyond a licon's centre at the end of a strip.
 pub const CONTACT_END: Coord = LICON / 2 + DIFF_END_ENCLOSURE;
@@ -62,6 +71,10 @@ pub const CONTACT_END: Coord = LICON / 2 + DIFF_END_ENCLOSURE;
 /// Poly to diffusion (poly.4) and li1 spacing (li.3).
 pub const POLY_TO_DIFF: Coord = 75;
 pub const LI_SPACING: Coord = 170;
+
+/// Poly spacing (poly.2), and diffusion spacing between strips (difftap.3).
+pub const POLY_SPACING: Coord = 210;
+pub const DIFF_SPACING: Coord = 270;
 
 /// Contact columns beside the pads keep their li1 clear of the ROW_LOW pads
 /// below them and of the ROW_HIGH pads and pins (up to met1 track 8) above.
@@ -258,6 +271,36 @@ pub fn poly_contact(cell: &mut Cell, x: Coord, y: Coord, pad_x0: Coord, pad_x1: 
     cell.add_net(Layer::Li1, li, net);
     li
 }
+
+/// A poly pad around the licon at (x, y), with li1 over the licon. `poly`
+/// and `li` give the pad's and the li1's reach past the licon's centre.
+/// Returns the li1 rectangle.
+pub fn pad(cell: &mut Cell, x: Coord, y: Coord, poly: Rect, li: Rect, net: &str) -> Rect {
+    cell.add(Layer::Poly, Rect::new(x + poly.x0, y + poly.y0, x + poly.x1, y + poly.y1));
+    cell.add(Layer::Licon, Rect::centred(x, y, LICON, LICON));
+    let li = Rect::new(x + li.x0, y + li.y0, x + li.x1, y + li.y1);
+    cell.add_net(Layer::Li1, li, net);
+    li
+}
+
+/// Pad shapes: 0.08 um of enclosure across (wide) or along (tall) the row.
+const HALF_LICON: Coord = LICON / 2;
+pub const POLY_WIDE: Rect = Rect {
+    x0: -HALF_LICON - PAD_END,
+    y0: -HALF_LICON - PAD_SIDE,
+    x1: HALF_LICON + PAD_END,
+    y1: HALF_LICON + PAD_SIDE,
+};
+pub const POLY_TALL: Rect = Rect {
+    x0: -HALF_LICON - PAD_SIDE,
+    y0: -HALF_LICON - PAD_END,
+    x1: HALF_LICON + PAD_SIDE,
+    y1: HALF_LICON + PAD_END,
+};
+pub const LI_WIDE: Rect =
+    Rect { x0: -HALF_LICON - LI_ENCLOSURE, y0: -HALF_LICON, x1: HALF_LICON + LI_ENCLOSURE, y1: HALF_LICON };
+pub const LI_TALL: Rect =
+    Rect { x0: -HALF_LICON, y0: -HALF_LICON - LI_ENCLOSURE, x1: HALF_LICON, y1: HALF_LICON + LI_ENCLOSURE };
 
 /// An mcon centred at (x, y). The li1 under it must cover it.
 pub fn mcon(cell: &mut Cell, x: Coord, y: Coord) -> Rect {

@@ -46,7 +46,7 @@ T1 (pfet, gate C) and T2 (nfet, gate CB) sit next to the output, so a held outpu
 
 ### NAND2 and NOR2
 
-The output contact lies at the left end of the strips, and the clock column, split into C over the pfets and CB under the nfets, follows it. A is the data gate next to the clock devices and B the outer one. The series network (the NAND's nfets, the NOR's pfets) has no contact between the clock device and the supply, so pins reach into it. In the parallel network the node between the clock device and the data devices is contacted on both sides of the supply contact and tied in li1 past it, in a band beside the pad rows, and the supply contact keeps its licons clear of the tie. A diffusion licon keeps 0.05 um from a gate, which the rules allow inside areaid.sc.
+The output contact lies at the left end of the strips, and the clock column, split into C over the pfets and CB under the nfets, follows it. A is the data gate next to the clock devices and B the outer one. The series network (the NAND's nfets, the NOR's pfets) has no contact between the clock device and the supply, so pins reach into it. In the parallel network the node between the clock device and the data devices is contacted on both sides of the supply contact and tied in li1 past it, in a band beside the pad rows, and the supply contact keeps its licons clear of the tie.
 
 On four sites the Y pin is the first site column. The output run steps to the cell edge where it passes the clock pads, so their licons fit between the run and the A gate. The clock input on the series side (CB in the NAND, C in the NOR) and A run into the series region on the second and third columns, and the other clock input and B share the fourth column at different heights. B's pad lies outward of its gate.
 
