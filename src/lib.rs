@@ -6,6 +6,7 @@ pub mod gds;
 pub mod geometry;
 pub mod layers;
 pub mod lef;
+pub mod liberty;
 pub mod mag;
 pub mod schematic;
 pub mod sizes;

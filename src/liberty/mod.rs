@@ -1,0 +1,7 @@
+// Characterisation and Liberty
+
+pub mod logic;
+pub mod model;
+pub mod spice;
+pub mod wave;
+pub mod write;
