@@ -7,7 +7,7 @@ use gecas::cells::{self, CellSpec};
 use gecas::error::{Error, Result};
 use gecas::geometry::{self, to_um};
 use gecas::sizes::Sizes;
-use gecas::{gds, layers, lef, mag, schematic, template, verilog};
+use gecas::{gds, layers, lef, liberty, mag, schematic, template, verilog};
 
 const USAGE: &str = "\
 usage: gecas COMMAND [CELL ...] [options]
@@ -16,6 +16,8 @@ commands:
   draw        write build/gds, build/mag and build/lef views of each cell
   schematic   write build/spice/CELL.spice from cells/CELL.sp.in and the width vector
   verilog     write build/verilog/CELL.v behavioural models
+  liberty     characterise the clocked cells on their extracted netlists and
+              write build/lib/gecas16__CORNER.lib for each corner
   site        write build/lef/gecas16.lef
   uniform     print the uniform-start width vector of each cell
   cells       list the library's cells with their size
@@ -28,6 +30,11 @@ options:
   --build DIR    output folder (default: build)
   --sizes DIR    width vectors (default: sizes)
   --kit NAME     process kit under PDK_ROOT (default: $PDK, else sky130A)
+  --corner NAME  a corner of the limits file (repeatable; default:
+                 tt_027C_1v80 and ss_125C_1v60)
+  --limits FILE  corners' file (default: signoff/gecas.limits.toml)
+  --extracted DIR  netlists from signoff extract (default: build/extracted)
+  --jobs N       ngspice sessions at once (default: the machine's cores)
 ";
 
 struct Options {
@@ -36,6 +43,10 @@ struct Options {
     build: PathBuf,
     sizes: PathBuf,
     kit: String,
+    corners: Vec<String>,
+    limits: PathBuf,
+    extracted: PathBuf,
+    jobs: usize,
 }
 
 fn parse_args(args: &[String]) -> Result<Options> {
@@ -47,6 +58,10 @@ fn parse_args(args: &[String]) -> Result<Options> {
         build: PathBuf::from("build"),
         sizes: PathBuf::from("sizes"),
         kit: std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string()),
+        corners: Vec::new(),
+        limits: PathBuf::from("signoff/gecas.limits.toml"),
+        extracted: PathBuf::from("build/extracted"),
+        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
     while let Some(arg) = iter.next() {
         let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
@@ -55,6 +70,13 @@ fn parse_args(args: &[String]) -> Result<Options> {
             "--build" => options.build = PathBuf::from(value("--build")?),
             "--sizes" => options.sizes = PathBuf::from(value("--sizes")?),
             "--kit" => options.kit = value("--kit")?,
+            "--corner" => options.corners.push(value("--corner")?),
+            "--limits" => options.limits = PathBuf::from(value("--limits")?),
+            "--extracted" => options.extracted = PathBuf::from(value("--extracted")?),
+            "--jobs" => {
+                let text = value("--jobs")?;
+                options.jobs = text.parse().ok().filter(|n| *n > 0).ok_or_else(|| Error::new(format!("--jobs takes a count, not '{text}'")))?;
+            }
             "-h" | "--help" => return Err(Error::new(USAGE)),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             cell => options.cells.push(cell.to_string()),
@@ -162,6 +184,41 @@ fn verilog(options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// Characterises the clocked cells and writes one library per corner
+fn liberty(options: &Options) -> Result<()> {
+    let names = if options.corners.is_empty() {
+        vec!["tt_027C_1v80".to_string(), "ss_125C_1v60".to_string()]
+    } else {
+        options.corners.clone()
+    };
+    let corners = liberty::spice::corners(&options.limits, &names)?;
+    let kit_root = pdk_root()?.join(&options.kit);
+    if !kit_root.is_dir() {
+        return Err(Error::new(format!("kit {} not found under PDK_ROOT", options.kit)));
+    }
+    let mut subjects = Vec::new();
+    for spec in selected(options)?.into_iter().filter(|s| options.cells.len() > 0 || s.name.contains("__c2")) {
+        let logic = liberty::logic::Logic::of(&spec)?;
+        let cell = drawn(&spec, options)?;
+        let netlist = options.extracted.join(format!("{}.spice", spec.name));
+        let ports = liberty::netlist_ports(&netlist, spec.name, spec.ports)?;
+        let footprint = spec.name.rsplit_once('_').map(|(base, _)| base).unwrap_or(spec.name).to_string();
+        let area = to_um(cell.width) * to_um(cell.height);
+        subjects.push(liberty::Subject { logic, netlist: std::path::absolute(&netlist).unwrap_or(netlist), ports, area, footprint });
+    }
+    let work = std::path::absolute(options.build.join("liberty")).unwrap_or_else(|_| options.build.join("liberty"));
+    let libraries = liberty::characterise(&subjects, &corners, &kit_root, &work, options.jobs)?;
+    let files: Vec<(PathBuf, Vec<u8>)> = libraries
+        .into_iter()
+        .map(|(corner, text)| (options.build.join("lib").join(format!("{}__{}.lib", cells::LIBRARY, corner.name)), text.into_bytes()))
+        .collect();
+    write_all(&files)?;
+    for (path, _) in &files {
+        println!("liberty {}", path.display());
+    }
+    Ok(())
+}
+
 /// Places every cell in all four orientations, two rows sharing a rail, as
 /// a check of the placement transforms against a GDS reader.
 fn array(options: &Options) -> Result<()> {
@@ -204,6 +261,7 @@ fn run(args: &[String]) -> Result<()> {
         "draw" => draw(&options),
         "schematic" => schematic(&options),
         "verilog" => verilog(&options),
+        "liberty" => liberty(&options),
         "site" => {
             let path = options.build.join("lef").join(format!("{}.lef", template::SITE_NAME));
             write_all(&[(path.clone(), lef::write_site().into_bytes())])?;

@@ -62,9 +62,12 @@ impl Waves {
         let mut found = Vec::new();
         for k in 1..values.len() {
             let (before, after) = (sign * (values[k - 1] - level), sign * (values[k] - level));
-            if before < 0.0 && after >= 0.0 && self.time[k] >= from {
+            if before < 0.0 && after >= 0.0 {
                 let share = before / (before - after);
-                found.push(self.time[k - 1] + share * (self.time[k] - self.time[k - 1]));
+                let time = self.time[k - 1] + share * (self.time[k] - self.time[k - 1]);
+                if time >= from {
+                    found.push(time);
+                }
             }
         }
         Ok(found)
@@ -125,19 +128,20 @@ pub struct Thresholds {
 
 pub const THRESHOLDS: Thresholds = Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 };
 
-/// The output edge that follows an input crossing at `at`. It must reach
-/// its upper threshold (for a fall, the lower one) after `at`.
-pub fn output_edge(waves: &Waves, output: &str, rising: bool, at: f64, vdd: f64, marks: Thresholds) -> Result<Edge> {
+/// The output edge that follows an input edge which starts at `from` and
+/// crosses its threshold at `at`. A slow input edge can let the output
+/// cross first, so the delay may be negative.
+pub fn output_edge(waves: &Waves, output: &str, rising: bool, from: f64, at: f64, vdd: f64, marks: Thresholds) -> Result<Edge> {
     let level = |share: f64| share * vdd;
     let (first_mark, last_mark) = if rising { (marks.lower, marks.upper) } else { (marks.upper, marks.lower) };
-    let middle = waves.crossings(output, level(marks.delay), rising, at)?;
-    let first = waves.crossings(output, level(first_mark), rising, at)?;
-    let last = waves.crossings(output, level(last_mark), rising, at)?;
+    let middle = waves.crossings(output, level(marks.delay), rising, from)?;
+    let first = waves.crossings(output, level(first_mark), rising, from)?;
+    let last = waves.crossings(output, level(last_mark), rising, from)?;
     let sense = if rising { "rise" } else { "fall" };
     match (first.last(), middle.last(), last.last()) {
         (Some(&start), Some(&mid), Some(&stop)) if stop >= start => Ok(Edge { delay: mid - at, slew: stop - start }),
         _ => Err(Error::new(format!(
-            "{output} does not {sense} through {:.0} %, {:.0} % and {:.0} % of {vdd} V after {at:.4e} s",
+            "{output} does not {sense} through {:.0} %, {:.0} % and {:.0} % of {vdd} V after {from:.4e} s",
             100.0 * marks.lower,
             100.0 * marks.delay,
             100.0 * marks.upper
@@ -161,7 +165,7 @@ mod tests {
     fn a_rise_just_past_the_upper_threshold_is_measured() {
         // 0 to 1.8 V over 1 ns from 1 ns: 20 % at 1.2 ns, 50 % at 1.5 ns
         let waves = ramp_waves(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.8), (3e-9, 1.8)], 3e-9);
-        let edge = output_edge(&waves, "v(y)", true, 1e-9, 1.8, THRESHOLDS).unwrap();
+        let edge = output_edge(&waves, "v(y)", true, 1e-9, 1e-9, 1.8, THRESHOLDS).unwrap();
         assert!((edge.delay - 0.5e-9).abs() < 1e-15, "{edge:?}");
         assert!((edge.slew - 0.6e-9).abs() < 1e-15, "{edge:?}");
     }
@@ -171,22 +175,22 @@ mod tests {
         // Reaches 79.9 % of the swing, just short of the upper threshold
         let top = 0.799 * 1.8;
         let waves = ramp_waves(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, top), (3e-9, top)], 3e-9);
-        let error = output_edge(&waves, "v(y)", true, 1e-9, 1.8, THRESHOLDS).unwrap_err();
+        let error = output_edge(&waves, "v(y)", true, 1e-9, 1e-9, 1.8, THRESHOLDS).unwrap_err();
         assert!(error.to_string().contains("does not rise"), "{error}");
 
         // Just past it, the edge is measured
         let top = 0.801 * 1.8;
         let waves = ramp_waves(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, top), (3e-9, top)], 3e-9);
-        assert!(output_edge(&waves, "v(y)", true, 1e-9, 1.8, THRESHOLDS).is_ok());
+        assert!(output_edge(&waves, "v(y)", true, 1e-9, 1e-9, 1.8, THRESHOLDS).is_ok());
     }
 
     #[test]
     fn a_fall_is_measured_from_its_upper_threshold() {
         let waves = ramp_waves(&[(0.0, 1.8), (1e-9, 1.8), (3e-9, 0.0), (4e-9, 0.0)], 4e-9);
-        let edge = output_edge(&waves, "v(y)", false, 0.5e-9, 1.8, THRESHOLDS).unwrap();
+        let edge = output_edge(&waves, "v(y)", false, 0.5e-9, 0.5e-9, 1.8, THRESHOLDS).unwrap();
         assert!((edge.delay - 1.5e-9).abs() < 1e-15, "{edge:?}");
         assert!((edge.slew - 1.2e-9).abs() < 1e-15, "{edge:?}");
-        assert!(output_edge(&waves, "v(y)", true, 0.5e-9, 1.8, THRESHOLDS).is_err());
+        assert!(output_edge(&waves, "v(y)", true, 0.5e-9, 0.5e-9, 1.8, THRESHOLDS).is_err());
     }
 
     #[test]
@@ -194,9 +198,18 @@ mod tests {
         // Up through 50 %, back down, then up for good
         let points = [(0.0, 0.0), (1e-9, 0.0), (1.2e-9, 1.0), (1.4e-9, 0.2), (2e-9, 0.2), (3e-9, 1.8), (4e-9, 1.8)];
         let waves = ramp_waves(&points, 4e-9);
-        let edge = output_edge(&waves, "v(y)", true, 1e-9, 1.8, THRESHOLDS).unwrap();
+        let edge = output_edge(&waves, "v(y)", true, 1e-9, 1e-9, 1.8, THRESHOLDS).unwrap();
         // 0.9 V is crossed for good at 2 ns + 0.7 / 1.6 ns
         assert!((edge.delay - 1.4375e-9).abs() < 1e-15, "{edge:?}");
+    }
+
+    #[test]
+    fn an_output_ahead_of_a_slow_input_gives_a_negative_delay() {
+        // The input crosses 50 % at 2 ns, the output at 1.5 ns
+        let waves = ramp_waves(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.8), (3e-9, 1.8)], 3e-9);
+        let edge = output_edge(&waves, "v(y)", true, 0.5e-9, 2e-9, 1.8, THRESHOLDS).unwrap();
+        assert!((edge.delay + 0.5e-9).abs() < 1e-15, "{edge:?}");
+        assert!(output_edge(&waves, "v(y)", true, 1.6e-9, 2e-9, 1.8, THRESHOLDS).is_err());
     }
 
     #[test]
