@@ -6,6 +6,7 @@ use std::process::ExitCode;
 use gecas::cells::{self, CellSpec};
 use gecas::error::{Error, Result};
 use gecas::geometry::{self, to_um};
+use gecas::liberty::read::Liberty;
 use gecas::sizes::Sizes;
 use gecas::{gds, layers, lef, mag, schematic, template, verilog};
 
@@ -15,7 +16,8 @@ usage: gecas COMMAND [CELL ...] [options]
 commands:
   draw        write build/gds, build/mag and build/lef views of each cell
   schematic   write build/spice/CELL.spice from cells/CELL.sp.in and the width vector
-  verilog     write build/verilog/CELL.v behavioural models
+  verilog     write build/verilog/CELL.v behavioural models, with specify
+              blocks for the clocked cells from the --liberty file
   site        write build/lef/gecas16.lef
   uniform     print the uniform-start width vector of each cell
   cells       list the library's cells with their size
@@ -28,6 +30,7 @@ options:
   --build DIR    output folder (default: build)
   --sizes DIR    width vectors (default: sizes)
   --kit NAME     process kit under PDK_ROOT (default: $PDK, else sky130A)
+  --liberty FILE typical-corner Liberty file for the models' delays
 ";
 
 struct Options {
@@ -36,6 +39,7 @@ struct Options {
     build: PathBuf,
     sizes: PathBuf,
     kit: String,
+    liberty: Option<PathBuf>,
 }
 
 fn parse_args(args: &[String]) -> Result<Options> {
@@ -47,6 +51,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
         build: PathBuf::from("build"),
         sizes: PathBuf::from("sizes"),
         kit: std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string()),
+        liberty: None,
     };
     while let Some(arg) = iter.next() {
         let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
@@ -55,6 +60,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
             "--build" => options.build = PathBuf::from(value("--build")?),
             "--sizes" => options.sizes = PathBuf::from(value("--sizes")?),
             "--kit" => options.kit = value("--kit")?,
+            "--liberty" => options.liberty = Some(PathBuf::from(value("--liberty")?)),
             "-h" | "--help" => return Err(Error::new(USAGE)),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             cell => options.cells.push(cell.to_string()),
@@ -151,10 +157,12 @@ fn schematic(options: &Options) -> Result<()> {
 }
 
 fn verilog(options: &Options) -> Result<()> {
-    let files: Vec<(PathBuf, Vec<u8>)> = selected(options)?
-        .iter()
-        .map(|spec| (options.build.join("verilog").join(format!("{}.v", spec.name)), verilog::write(spec).into_bytes()))
-        .collect();
+    let liberty = options.liberty.as_deref().map(Liberty::read).transpose()?;
+    let mut files = Vec::new();
+    for spec in &selected(options)? {
+        let text = verilog::write(spec, liberty.as_ref())?;
+        files.push((options.build.join("verilog").join(format!("{}.v", spec.name)), text.into_bytes()));
+    }
     write_all(&files)?;
     for (path, _) in &files {
         println!("verilog {}", path.display());

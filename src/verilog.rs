@@ -1,9 +1,18 @@
 // Verilog models
 
 use crate::cells::CellSpec;
+use crate::error::{Error, Result};
+use crate::liberty::read::{Liberty, Table};
 
-/// A behavioural model. C2MOS cells are latches that are open while C is low.
-pub fn write(spec: &CellSpec) -> String {
+/// Input transition of every delay and constraint in a specify block, in ns
+const TRANSITION: f64 = 0.15;
+
+/// Largest distance from a grid point that still counts as on it
+const ON_GRID: f64 = 1e-9;
+
+/// A behavioural model. C2MOS cells are latches that are open while C is
+/// low, and they take a specify block from the typical-corner Liberty file.
+pub fn write(spec: &CellSpec, liberty: Option<&Liberty>) -> Result<String> {
     let name = spec.name;
     let signals: Vec<&str> = spec.ports.iter().copied().filter(|p| !is_supply(p)).collect();
     let supplies: Vec<&str> = spec.ports.iter().copied().filter(|p| is_supply(p)).collect();
@@ -34,8 +43,14 @@ pub fn write(spec: &CellSpec) -> String {
         out.push_str("`endif\n");
     }
     out.push_str(&body(name));
+    if clocked(name) {
+        let liberty = liberty.ok_or_else(|| {
+            Error::new(format!("{name}: a clocked cell takes its specify block from a Liberty file, given with --liberty"))
+        })?;
+        out.push_str(&specify(spec, liberty)?);
+    }
     out.push_str("endmodule\n`endcelldefine\n");
-    out
+    Ok(out)
 }
 
 fn is_supply(port: &str) -> bool {
@@ -64,4 +79,442 @@ fn body(name: &str) -> String {
             .to_string();
     }
     String::new()
+}
+
+fn clocked(name: &str) -> bool {
+    name.contains("__c2")
+}
+
+/// The load at which each drive strength is rated, in pF
+fn rated_load(name: &str) -> Result<f64> {
+    if name.ends_with("_1") {
+        Ok(0.005)
+    } else if name.ends_with("_2") {
+        Ok(0.01)
+    } else {
+        Err(Error::new(format!("{name}: no rated load, because the name ends in neither _1 nor _2")))
+    }
+}
+
+/// The table's entry at one point of its grid. Values between grid points
+/// are refused rather than interpolated, so the model holds a number that
+/// stands in the Liberty file.
+fn entry(table: &Table, first: f64, second: f64) -> Result<f64> {
+    let position = |axis: &[f64], key: &str, point: f64| {
+        axis.iter().position(|x| (x - point).abs() <= ON_GRID).ok_or_else(|| {
+            let points: Vec<String> = axis.iter().map(|x| x.to_string()).collect();
+            Error::new(format!("{}: {point} is not a point of {key} ({})", table.source, points.join(", ")))
+        })
+    };
+    if table.index_2.is_empty() {
+        return Err(Error::new(format!("{}: has no index_2", table.source)));
+    }
+    let row = position(&table.index_1, "index_1", first)?;
+    let column = position(&table.index_2, "index_2", second)?;
+    Ok(table.values[row][column])
+}
+
+/// Nanoseconds as the models write them. A negative value that rounds to
+/// zero loses its sign, so no model holds -0.0000.
+fn ns(value: f64) -> String {
+    let text = format!("{value:.4}");
+    if text == "-0.0000" {
+        "0.0000".to_string()
+    } else {
+        text
+    }
+}
+
+/// A delay path from one related pin to one output, the worst of its arcs
+struct Path {
+    related: String,
+    output: String,
+    rise: f64,
+    fall: f64,
+}
+
+/// The setup and hold of one pin against one clock edge
+struct Check {
+    pin: String,
+    related: String,
+    rising: bool,
+    setup: Option<f64>,
+    hold: Option<f64>,
+    /// Line of the first timing group and place of its pin, for messages
+    line: usize,
+    place: String,
+}
+
+/// The specify block of one clocked cell, read from its Liberty cell at
+/// the stated transition and the cell's rated load.
+pub fn specify(spec: &CellSpec, liberty: &Liberty) -> Result<String> {
+    let name = spec.name;
+    let load = rated_load(name)?;
+    let cell = liberty.cell(name)?;
+    let mut paths: Vec<Path> = Vec::new();
+    let mut checks: Vec<Check> = Vec::new();
+
+    // Sort every timing group into a path or a check
+    for pin in cell.pins() {
+        let pin_name = pin.name();
+        if pin.names.len() != 1 || !spec.ports.contains(&pin_name) {
+            return Err(liberty.fault(pin.line, format!("{}: {name} has no such port", pin.place)));
+        }
+        let direction = liberty.required(pin, "direction")?;
+        for timing in pin.timings() {
+            let related = liberty.required(timing, "related_pin")?;
+            if !spec.ports.contains(&related) {
+                return Err(liberty.fault(timing.line, format!("{}: related_pin {related} is not a port of {name}", timing.place)));
+            }
+            let kind = liberty.required(timing, "timing_type")?;
+            let wrong_direction =
+                || liberty.fault(timing.line, format!("{}: a {kind} arc on a pin of direction {direction}", timing.place));
+            match kind {
+                // Take the worst edge over the when variants of one arc
+                "combinational" | "rising_edge" | "falling_edge" => {
+                    if direction != "output" {
+                        return Err(wrong_direction());
+                    }
+                    let rise = entry(&liberty.table(timing, "cell_rise")?, TRANSITION, load)?;
+                    let fall = entry(&liberty.table(timing, "cell_fall")?, TRANSITION, load)?;
+                    match paths.iter_mut().find(|p| p.related == related && p.output == pin_name) {
+                        Some(path) => {
+                            path.rise = path.rise.max(rise);
+                            path.fall = path.fall.max(fall);
+                        }
+                        None => paths.push(Path { related: related.to_string(), output: pin_name.to_string(), rise, fall }),
+                    }
+                }
+
+                // Take the larger of the two data edges
+                "setup_rising" | "hold_rising" | "setup_falling" | "hold_falling" => {
+                    if direction != "input" {
+                        return Err(wrong_direction());
+                    }
+                    let rise = entry(&liberty.table(timing, "rise_constraint")?, TRANSITION, TRANSITION)?;
+                    let fall = entry(&liberty.table(timing, "fall_constraint")?, TRANSITION, TRANSITION)?;
+                    let limit = rise.max(fall);
+                    let rising = kind.ends_with("_rising");
+                    let index = match checks.iter().position(|c| c.pin == pin_name && c.related == related && c.rising == rising) {
+                        Some(index) => index,
+                        None => {
+                            checks.push(Check {
+                                pin: pin_name.to_string(),
+                                related: related.to_string(),
+                                rising,
+                                setup: None,
+                                hold: None,
+                                line: timing.line,
+                                place: pin.place.clone(),
+                            });
+                            checks.len() - 1
+                        }
+                    };
+                    let slot = if kind.starts_with("setup") { &mut checks[index].setup } else { &mut checks[index].hold };
+                    *slot = Some(slot.map_or(limit, |found: f64| found.max(limit)));
+                }
+                other => {
+                    return Err(liberty.fault(timing.line, format!("{}: timing_type {other} has no form in a specify block", timing.place)));
+                }
+            }
+        }
+    }
+    if paths.is_empty() {
+        return Err(liberty.fault(cell.line, format!("{}: has no delay arc", cell.place)));
+    }
+
+    // Write the paths, then the checks
+    let mut out = format!("\n  // Delays from {} at {TRANSITION} ns transition and {load} pF\n  specify\n", liberty.name());
+    for path in &paths {
+        out.push_str(&format!("    ({} => {}) = ({}, {});\n", path.related, path.output, ns(path.rise), ns(path.fall)));
+    }
+    for check in &checks {
+        let edge = if check.rising { ("posedge", "rising") } else { ("negedge", "falling") };
+        let (Some(setup), Some(hold)) = (check.setup, check.hold) else {
+            let missing = if check.setup.is_none() { "setup" } else { "hold" };
+            return Err(liberty.fault(
+                check.line,
+                format!("{}: has no {missing}_{} timing related to {}", check.place, edge.1, check.related),
+            ));
+        };
+        out.push_str(&format!("    $setuphold({} {}, {}, {}, {});\n", edge.0, check.related, check.pin, ns(setup), ns(hold)));
+    }
+    out.push_str("  endspecify\n");
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::{self, find};
+    use crate::liberty::logic::Logic;
+    use crate::liberty::model::{Cell, Library, Pin, Sense, Table as ModelTable, Timing, TimingKind};
+    use crate::liberty::spice::Corner;
+
+    const FIXTURE: &str = "tests/cases/liberty/specify.lib";
+
+    fn fixture() -> String {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(FIXTURE);
+        std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+    }
+
+    fn model(text: &str, cell: &str) -> Result<String> {
+        let liberty = Liberty::parse(FIXTURE, text)?;
+        write(&find(cell).unwrap(), Some(&liberty))
+    }
+
+    /// The lines of a model's specify block, without the indent
+    fn specify_lines(model: &str) -> Vec<&str> {
+        model
+            .lines()
+            .skip_while(|line| line.trim() != "specify")
+            .skip(1)
+            .take_while(|line| line.trim() != "endspecify")
+            .map(str::trim)
+            .collect()
+    }
+
+    /// Expects a refusal that holds every piece of text
+    fn refused(text: &str, cell: &str, expected: &[&str]) {
+        let message = model(text, cell).unwrap_err().to_string();
+        println!("refused: {message}");
+        for piece in expected {
+            assert!(message.contains(piece), "message lacks '{piece}': {message}");
+        }
+    }
+
+    /// The text with the group that holds `marker` taken out, from its
+    /// opening line to its closing brace
+    fn without_group(text: &str, marker: &str) -> String {
+        let at = text.find(marker).unwrap_or_else(|| panic!("no {marker} in the fixture"));
+        let start = text[..at].rfind("timing () {").unwrap();
+        let start = text[..start].rfind('\n').unwrap() + 1;
+        let mut depth = 0;
+        for (offset, c) in text[start..].char_indices() {
+            match c {
+                '{' => depth += 1,
+                '}' if depth == 1 => {
+                    let end = start + offset + text[start + offset..].find('\n').unwrap() + 1;
+                    return format!("{}{}", &text[..start], &text[end..]);
+                }
+                '}' => depth -= 1,
+                _ => {}
+            }
+        }
+        panic!("the group of {marker} is not closed");
+    }
+
+    /// The text with the first `from` after `marker` changed to `to`
+    fn edited_after(text: &str, marker: &str, from: &str, to: &str) -> String {
+        let at = text.find(marker).unwrap_or_else(|| panic!("no {marker} in the fixture"));
+        let found = at + text[at..].find(from).unwrap_or_else(|| panic!("no {from} after {marker}"));
+        format!("{}{to}{}", &text[..found], &text[found + from.len()..])
+    }
+
+    fn line_of(text: &str, piece: &str) -> usize {
+        text[..text.find(piece).unwrap()].matches('\n').count() + 1
+    }
+
+    #[test]
+    fn paths_take_the_entries_at_the_stated_point() {
+        let text = model(&fixture(), "gecas16__c2lat_1").unwrap();
+        println!("{text}");
+        assert!(text.contains("  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.005 pF\n  specify\n"), "{text}");
+        assert_eq!(
+            specify_lines(&text),
+            ["(C => Y) = (0.1062, 0.0875);", "(D => Y) = (0.0734, 0.0690);", "$setuphold(posedge C, D, 0.0538, -0.0187);"]
+        );
+        assert!(text.ends_with("  endspecify\nendmodule\n`endcelldefine\n"), "{text}");
+    }
+
+    #[test]
+    fn the_larger_of_two_when_groups_is_taken_for_each_edge() {
+        // A to X: the !B group is larger on rise, the B group on fall.
+        // B to X: the A group is larger on rise, the !A group on fall.
+        let text = model(&fixture(), "gecas16__c2xor2_1").unwrap();
+        assert_eq!(
+            specify_lines(&text),
+            [
+                "(A => X) = (0.1310, 0.1220);",
+                "(B => X) = (0.1240, 0.1330);",
+                "(C => X) = (0.1420, 0.1380);",
+                "(C => X_N) = (0.1450, 0.1360);",
+                "$setuphold(posedge C, A, 0.0611, -0.0305);",
+            ]
+        );
+    }
+
+    #[test]
+    fn a_point_off_the_grid_is_refused() {
+        let text = fixture();
+        let slew = edited_after(&text, "related_pin : \"D\";", "0.1500000", "0.1500010");
+        refused(&slew, "gecas16__c2lat_1", &[FIXTURE, "cell gecas16__c2lat_1, pin Y, timing, cell_rise", "0.15 is not a point of index_1"]);
+        let load = edited_after(&text, "related_pin : \"D\";", "0.0050000", "0.0050001");
+        refused(&load, "gecas16__c2lat_1", &[FIXTURE, "cell gecas16__c2lat_1, pin Y, timing, cell_rise", "0.005 is not a point of index_2"]);
+        let constraint = edited_after(&text, "timing_type : \"hold_rising\";", "index_2 (\"0.0200000, 0.1500000", "index_2 (\"0.0200000, 0.1499990");
+        refused(&constraint, "gecas16__c2lat_1", &[FIXTURE, "cell gecas16__c2lat_1, pin D, timing, rise_constraint", "0.15 is not a point of index_2"]);
+
+        // Move the grid by less than the tolerance
+        let close = edited_after(&text, "related_pin : \"D\";", "0.1500000", "0.1500000004");
+        assert!(model(&close, "gecas16__c2lat_1").is_ok());
+    }
+
+    #[test]
+    fn a_missing_table_is_refused() {
+        let text = fixture();
+        let start = text.find("cell_fall (\"delay_template\")").unwrap();
+        let end = start + text[start..].find("}\n").unwrap() + 2;
+        let missing = format!("{}{}", &text[..start], &text[end..]);
+        let line = line_of(&missing, "related_pin : \"C\";\n            timing_type : \"falling_edge\"") - 1;
+        refused(&missing, "gecas16__c2lat_1", &[&format!("{FIXTURE}:{line}: cell gecas16__c2lat_1, pin Y, timing: has no cell_fall table")]);
+    }
+
+    #[test]
+    fn a_garbled_file_is_refused_at_its_line() {
+        let text = fixture();
+        let line = line_of(&text, "area : 27.5264;");
+        let garbled = text.replace("area : 27.5264;", "area : 27.5264");
+        refused(&garbled, "gecas16__c2lat_1", &[&format!("{FIXTURE}:{line}: "), "expected ; after area"]);
+        let line = line_of(&text, "library (");
+        let unbalanced = text.trim_end().strip_suffix('}').unwrap().to_string();
+        refused(&unbalanced, "gecas16__c2lat_1", &[&format!("{FIXTURE}:{line}: "), "is not closed by }"]);
+    }
+
+    #[test]
+    fn a_setup_without_its_hold_is_refused() {
+        let text = without_group(&fixture(), "timing_type : \"hold_rising\";");
+        let line = line_of(&text, "timing_type : \"setup_rising\";") - 2;
+        refused(&text, "gecas16__c2lat_1", &[&format!("{FIXTURE}:{line}: cell gecas16__c2lat_1, pin D: has no hold_rising timing related to C")]);
+        let text = without_group(&fixture(), "timing_type : \"setup_rising\";");
+        refused(&text, "gecas16__c2lat_1", &[FIXTURE, "pin D: has no setup_rising timing related to C"]);
+    }
+
+    #[test]
+    fn clocked_cells_need_their_liberty_cell() {
+        let message = write(&find("gecas16__c2nor2_1").unwrap(), None).unwrap_err().to_string();
+        assert!(message.contains("gecas16__c2nor2_1") && message.contains("--liberty"), "{message}");
+        refused(&fixture(), "gecas16__c2nor2_1", &[&format!("{FIXTURE}: has no cell gecas16__c2nor2_1")]);
+    }
+
+    /// The model without its specify block and the blank line above it
+    fn behaviour(model: &str) -> String {
+        match (model.find("\n\n  // Delays from"), model.find("  endspecify\n")) {
+            (Some(start), Some(end)) => format!("{}{}", &model[..start + 1], &model[end + "  endspecify\n".len()..]),
+            _ => model.to_string(),
+        }
+    }
+
+    /// Every clocked cell with an arc from C and from each data pin to each
+    /// output, and a setup and hold of each data pin, as the writer gives them
+    fn whole_library() -> Liberty {
+        let slews = vec![0.02e-9, 0.15e-9, 0.5e-9];
+        let loads = vec![0.001e-12, 0.005e-12, 0.01e-12, 0.02e-12];
+        let grid = |first: &[f64], second: &[f64], base: f64| ModelTable {
+            index_1: first.to_vec(),
+            index_2: second.to_vec(),
+            values: (0..first.len()).map(|i| (0..second.len()).map(|j| base + (i * 10 + j) as f64 * 1e-12).collect()).collect(),
+        };
+        let delay = |related: &str, kind: TimingKind, base: f64| {
+            let mut arc = Timing::new(related, kind, None);
+            arc.cell_rise = Some(grid(&slews, &loads, base));
+            arc.cell_fall = Some(grid(&slews, &loads, base + 5e-12));
+            arc
+        };
+        let constraint = |kind: TimingKind, base: f64| {
+            let mut arc = Timing::new("C", kind, None);
+            arc.rise_constraint = Some(grid(&slews, &slews, base));
+            arc.fall_constraint = Some(grid(&slews, &slews, base - 20e-12));
+            arc
+        };
+        let pin = |name: &str, output: bool, timing: Vec<Timing>| Pin {
+            name: name.to_string(),
+            output,
+            clock: name == "C",
+            rise_capacitance: 2e-15,
+            fall_capacitance: 2e-15,
+            function: None,
+            max_capacitance: None,
+            timing,
+            power: Vec::new(),
+        };
+        let mut cells = Vec::new();
+        for spec in cells::library().iter().filter(|s| clocked(s.name)) {
+            let logic = Logic::of(spec).unwrap();
+            let data: Vec<&str> = logic.data.iter().map(|pair| pair.pin).collect();
+            let mut pins = Vec::new();
+            for input in &logic.inputs {
+                let timing = if data.contains(input) {
+                    vec![constraint(TimingKind::Setup { rising: true }, 60e-12), constraint(TimingKind::Hold { rising: true }, -10e-12)]
+                } else {
+                    Vec::new()
+                };
+                pins.push(pin(input, false, timing));
+            }
+            for output in &logic.outputs {
+                let mut timing = vec![delay("C", TimingKind::Edge { rising: false }, 120e-12)];
+                timing.extend(data.iter().map(|d| delay(d, TimingKind::Combinational(Sense::Negative), 90e-12)));
+                pins.push(pin(output, true, timing));
+            }
+            cells.push(Cell {
+                name: spec.name.to_string(),
+                footprint: spec.name.to_string(),
+                area: 10.0,
+                leakage: vec![("C".to_string(), 1e-11)],
+                enable: "!C".to_string(),
+                data_in: logic.data_in.to_string(),
+                pins,
+            });
+        }
+        let library = Library {
+            name: "gecas16__tt_027C_1v80".to_string(),
+            corner: Corner { name: "tt_027C_1v80".to_string(), process: "tt".to_string(), vdd: 1.8, temp: 27.0 },
+            delay_slews: slews.clone(),
+            delay_loads: loads.clone(),
+            constraint_slews: slews.clone(),
+            cells,
+        };
+        let text = crate::liberty::write::library(&library, "the verilog tests");
+        Liberty::parse("whole.lib", &text).unwrap()
+    }
+
+    #[test]
+    fn every_clocked_cell_gets_a_specify_block() {
+        let liberty = whole_library();
+        for spec in cells::library() {
+            let text = write(&spec, Some(&liberty)).unwrap();
+            let lines = specify_lines(&text);
+            if clocked(spec.name) {
+                let logic = Logic::of(&spec).unwrap();
+                let data = logic.data.len();
+                let paths = lines.iter().filter(|line| line.contains(" => ")).count();
+                let checks = lines.iter().filter(|line| line.starts_with("$setuphold(posedge C, ")).count();
+                println!("{}: {paths} paths, {checks} checks", spec.name);
+                assert_eq!(paths, logic.outputs.len() * (1 + data), "{text}");
+                assert_eq!(checks, data, "{text}");
+                assert_eq!(lines.len(), paths + checks, "{text}");
+                let load = if spec.name.ends_with("_1") { "0.005 pF" } else { "0.01 pF" };
+                assert!(text.contains(&format!("at 0.15 ns transition and {load}\n")), "{text}");
+
+                // Check the clock path against the grid's entry at the rated load
+                let column = if spec.name.ends_with("_1") { 1 } else { 2 };
+                let clock = format!("(C => {}) = (0.{}, 0.{});", logic.outputs[0], 1300 + 10 * column, 1350 + 10 * column);
+                assert!(lines.contains(&clock.as_str()), "{clock} is not in\n{text}");
+            } else {
+                println!("{}: no specify block", spec.name);
+                assert!(!text.contains("specify"), "{text}");
+            }
+        }
+    }
+
+    #[test]
+    fn the_behaviour_is_that_of_the_committed_models() {
+        let liberty = whole_library();
+        for spec in cells::library() {
+            let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("verilog").join(format!("{}.v", spec.name));
+            let committed = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            let written = write(&spec, Some(&liberty)).unwrap();
+            println!("{}: behaviour against {}", spec.name, path.display());
+            assert_eq!(behaviour(&written), behaviour(&committed), "{}", spec.name);
+        }
+    }
 }

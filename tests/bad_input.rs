@@ -156,3 +156,50 @@ fn unknown_cell() {
     assert!(!result.status.success());
     assert!(String::from_utf8_lossy(&result.stderr).contains("unknown cell 'gecas16__nokit_1'"));
 }
+
+/// Writes models with the specify fixture and expects a refusal that holds
+/// every piece of text, with nothing written.
+fn verilog_refused(name: &str, args: &[&str], expected: &[&str]) {
+    let out = scratch(name);
+    println!("case {name}, gecas verilog {}", args.join(" "));
+    let mut all = vec!["verilog", "--build", out.to_str().unwrap()];
+    all.extend(args);
+    let result = gecas(&all);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success(), "{name}: gecas accepted it");
+    for text in expected {
+        assert!(stderr.contains(text), "{name}: message lacks '{text}': {stderr}");
+    }
+    assert_eq!(files_under(&out), 0, "{name}: files were written");
+}
+
+#[test]
+fn verilog_cell_missing_from_the_liberty() {
+    let args = ["--liberty", "tests/cases/liberty/specify.lib", "gecas16__tap_1", "gecas16__c2lat_1", "gecas16__c2nor2_1"];
+    verilog_refused("verilog-missing-cell", &args, &["tests/cases/liberty/specify.lib", "has no cell gecas16__c2nor2_1"]);
+}
+
+#[test]
+fn verilog_without_a_liberty() {
+    verilog_refused("verilog-no-liberty", &["gecas16__fill_1", "gecas16__c2lat_1"], &["gecas16__c2lat_1", "--liberty"]);
+}
+
+#[test]
+fn verilog_with_an_unreadable_liberty() {
+    let args = ["--liberty", "tests/cases/liberty/absent.lib", "gecas16__tap_1"];
+    verilog_refused("verilog-absent-liberty", &args, &["tests/cases/liberty/absent.lib: cannot read"]);
+}
+
+#[test]
+fn verilog_models_take_their_specify_blocks() {
+    let out = scratch("verilog-specify");
+    let args = ["verilog", "--liberty", "tests/cases/liberty/specify.lib", "--build", out.to_str().unwrap()];
+    let result = gecas(&[&args[..], &["gecas16__c2lat_1", "gecas16__c2xor2_1", "gecas16__tap_1"]].concat());
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert_eq!(files_under(&out), 3);
+    for (cell, blocks) in [("gecas16__c2lat_1", 1), ("gecas16__c2xor2_1", 1), ("gecas16__tap_1", 0)] {
+        let text = std::fs::read_to_string(out.join("verilog").join(format!("{cell}.v"))).unwrap();
+        println!("{cell}: {blocks} specify block");
+        assert_eq!(text.matches("  endspecify\n").count(), blocks, "{text}");
+    }
+}

@@ -2,6 +2,7 @@
 
 pub mod logic;
 pub mod model;
+pub mod read;
 pub mod spice;
 pub mod wave;
 pub mod write;

@@ -140,17 +140,26 @@ The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w
 | `gecas draw [CELL ...]` | `build/gds/CELL.gds`, `build/mag/CELL.mag`, `build/lef/CELL.lef` |
 | `gecas site` | `build/lef/gecas16.lef` |
 | `gecas schematic [CELL ...]` | `build/spice/CELL.spice` |
-| `gecas verilog [CELL ...]` | `build/verilog/CELL.v`, behavioural models |
+| `gecas verilog --liberty FILE [CELL ...]` | `build/verilog/CELL.v`, behavioural models, with a specify block in each clocked cell |
 | `gecas array` | `build/gds/gecas16__array.gds`, every cell in every orientation, for the readback test |
 | `gecas shapes`, `gecas cells`, `gecas uniform` | the drawn rectangles, the cells and their sizes, the uniform-start vectors, on standard output |
 
-Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, and `--kit NAME` picks another kit under `$PDK_ROOT`. `make committed` copies the rebuilt LEF and Verilog over `lef/` and `verilog/`, which sign-off compares with the rebuilt ones.
+Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, `--kit NAME` picks another kit under `$PDK_ROOT`, and `--liberty FILE` names the typical-corner Liberty file that the models take their delays from. `make committed` copies the rebuilt LEF and Verilog over `lef/` and `verilog/`, which sign-off compares with the rebuilt ones.
+
+Every clocked model carries a specify block with the delays of the Liberty file that `--liberty` names, so the Verilog and the Liberty cannot disagree. Each path `(R => O)` takes `cell_rise` and `cell_fall` of the timing groups on O related to R, and where several `when` groups give the same arc, each edge takes the larger value. Each `$setuphold` takes the larger of `rise_constraint` and `fall_constraint` from the setup group and from the hold group of one pin and clock edge, and a setup without its hold stops `gecas`. Every value is read at one point of the table, which must be on its grid because nothing is interpolated:
+
+| Table | index_1 | index_2 |
+|---|---|---|
+| `cell_rise`, `cell_fall` | 0.15 ns | 0.005 pF at drive 1, 0.01 pF at drive 2 |
+| `rise_constraint`, `fall_constraint` | 0.15 ns | 0.15 ns |
+
+A clocked cell without `--liberty`, a cell missing from the file, a missing table, a point off the grid or a file that does not parse stops `gecas` with a message that names the file and the cell or line at fault, and nothing is written. The tap and fill models have no specify block.
 
 ## Tests
 
 | Test | What it checks |
 |---|---|
-| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
+| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
