@@ -6,6 +6,7 @@ use std::process::ExitCode;
 use gecas::cells::{self, CellSpec};
 use gecas::error::{Error, Result};
 use gecas::geometry::{self, to_um};
+use gecas::liberty::read::Liberty;
 use gecas::sizes::Sizes;
 use gecas::{gds, layers, lef, liberty, mag, schematic, template, verilog};
 
@@ -15,7 +16,8 @@ usage: gecas COMMAND [CELL ...] [options]
 commands:
   draw        write build/gds, build/mag and build/lef views of each cell
   schematic   write build/spice/CELL.spice from cells/CELL.sp.in and the width vector
-  verilog     write build/verilog/CELL.v behavioural models
+  verilog     write build/verilog/CELL.v behavioural models, with specify
+              blocks for the clocked cells from the --liberty file
   liberty     characterise the clocked cells on their extracted netlists and
               write build/lib/gecas16__CORNER.lib for each corner
   site        write build/lef/gecas16.lef
@@ -35,6 +37,7 @@ options:
   --limits FILE  corners' file (default: signoff/gecas.limits.toml)
   --extracted DIR  netlists from signoff extract (default: build/extracted)
   --jobs N       ngspice sessions at once (default: the machine's cores)
+  --liberty FILE typical-corner Liberty file for the models' delays
 ";
 
 struct Options {
@@ -47,6 +50,7 @@ struct Options {
     limits: PathBuf,
     extracted: PathBuf,
     jobs: usize,
+    liberty: Option<PathBuf>,
 }
 
 fn parse_args(args: &[String]) -> Result<Options> {
@@ -62,6 +66,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
         limits: PathBuf::from("signoff/gecas.limits.toml"),
         extracted: PathBuf::from("build/extracted"),
         jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        liberty: None,
     };
     while let Some(arg) = iter.next() {
         let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
@@ -77,6 +82,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
                 let text = value("--jobs")?;
                 options.jobs = text.parse().ok().filter(|n| *n > 0).ok_or_else(|| Error::new(format!("--jobs takes a count, not '{text}'")))?;
             }
+            "--liberty" => options.liberty = Some(PathBuf::from(value("--liberty")?)),
             "-h" | "--help" => return Err(Error::new(USAGE)),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             cell => options.cells.push(cell.to_string()),
@@ -173,10 +179,12 @@ fn schematic(options: &Options) -> Result<()> {
 }
 
 fn verilog(options: &Options) -> Result<()> {
-    let files: Vec<(PathBuf, Vec<u8>)> = selected(options)?
-        .iter()
-        .map(|spec| (options.build.join("verilog").join(format!("{}.v", spec.name)), verilog::write(spec).into_bytes()))
-        .collect();
+    let liberty = options.liberty.as_deref().map(Liberty::read).transpose()?;
+    let mut files = Vec::new();
+    for spec in &selected(options)? {
+        let text = verilog::write(spec, liberty.as_ref())?;
+        files.push((options.build.join("verilog").join(format!("{}.v", spec.name)), text.into_bytes()));
+    }
     write_all(&files)?;
     for (path, _) in &files {
         println!("verilog {}", path.display());

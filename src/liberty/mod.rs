@@ -4,6 +4,7 @@ pub mod characterise;
 pub mod logic;
 pub mod model;
 pub mod pool;
+pub mod read;
 pub mod spice;
 pub mod wave;
 pub mod write;
