@@ -10,25 +10,42 @@ TIMED ?=
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs)
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs src/liberty/*.rs)
+CLOCKED := $(addprefix gecas16__,c2lat_1 c2lat_2 c2nand2_1 c2nand2_2 c2nor2_1 c2nor2_2 c2xor2_1 c2xor2_2)
+TYPICAL := $(BUILD)/lib/gecas16__tt_027C_1v80.lib
+# ngspice sessions at once; one thread each
+JOBS ?= $(shell nproc)
 
-.PHONY: all views committed test widest check clean
+.PHONY: all views extract liberty models committed test widest check clean
 
 all: views
 
 $(GECAS): $(SOURCES)
 	$(TIMED) cargo build --release --locked
 
-# Draw, schematics, abstracts and models of every cell
+# Draw, schematics and abstracts of every cell
 views: $(GECAS)
 	$(TIMED) $(GECAS) draw --build $(BUILD) --sizes $(SIZES)
 	$(GECAS) site --build $(BUILD)
 	$(GECAS) schematic --build $(BUILD) --sizes $(SIZES)
-	$(GECAS) verilog --build $(BUILD)
 
-# Copy the rebuilt abstracts and models over the committed ones
-committed: views
+# Extract the clocked cells as sign-off does, into build/extracted
+extract: views
+	$(TIMED) $(SIGNOFF) extract signoff/gecas.toml $(CLOCKED)
+
+# Characterise the extracted cells at the typical and slow corners
+liberty: extract
+	$(TIMED) $(GECAS) liberty --build $(BUILD) --sizes $(SIZES) --jobs $(JOBS)
+
+# Behavioural models with delays from the typical library
+models: $(GECAS)
+	$(GECAS) verilog --build $(BUILD) --liberty $(TYPICAL)
+
+# Copy the rebuilt abstracts, libraries and models over the committed ones
+committed: liberty models
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
 # Unit tests and the writers' readback
@@ -48,7 +65,7 @@ widest: $(GECAS)
 	        --out build/signoff/$$case || exit 1; \
 	done
 
-check: test views widest
+check: test views widest liberty models
 	$(TIMED) tests/read_views.sh
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
 	@echo "Open items in signoff/pending:"

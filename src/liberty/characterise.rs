@@ -18,7 +18,10 @@ const QUICK: f64 = 50e-12;
 const LIGHT: f64 = 0.5e-15;
 const START: f64 = 0.1e-9;
 /// Time between the edges that set up a state
+/// Time between the edges that set up a quiet trial
 const SETTLE_STEP: f64 = 1e-9;
+/// Least time that a held state stands before the clock opens the cell
+const LEAST_HOLD: f64 = 2e-9;
 /// Setup is where the data-to-output delay has grown by this share
 pub const PUSH_OUT: f64 = 0.10;
 /// Hold is where a held output moves by this share of the swing more
@@ -31,9 +34,9 @@ const ENDS_WITHIN: f64 = 0.3;
 const FAR: f64 = 2e-9;
 /// Gaps of a search's first round, from data well before the closing
 /// edge to well after it
-const FIRST_GAPS: [f64; 10] = [-1.0e-9, -0.6e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.25e-9, 0.5e-9, 0.9e-9, 1.5e-9];
+const FIRST_GAPS: [f64; 7] = [-0.8e-9, -0.4e-9, -0.1e-9, 0.1e-9, 0.3e-9, 0.6e-9, 1.2e-9];
 /// Gaps of each later round, spread inside the bracket
-const LATER_GAPS: usize = 6;
+const LATER_GAPS: usize = 4;
 pub const ROUNDS: usize = 3;
 
 /// Time for an output to settle after its input edge, long enough that
@@ -76,19 +79,40 @@ fn clock_pins(logic: &Logic) -> Vec<usize> {
     logic.pins_of(&logic.clock)
 }
 
-/// Pins of every data pair whose level differs between two vectors
-fn moved_pins(logic: &Logic, from: &[bool], to: &[bool]) -> Vec<usize> {
-    let mut pins = Vec::new();
-    for (k, pair) in logic.data.iter().enumerate() {
-        if from[k] != to[k] {
-            pins.extend(logic.pins_of(pair));
-        }
-    }
-    pins
+/// Data vectors one pair away from a vector, or, where none gives the
+/// other output, the nearest that do
+fn nearest_ways(logic: &Logic, after: &[bool]) -> Vec<Vec<bool>> {
+    let others: Vec<Vec<bool>> = logic.data_vectors().into_iter().filter(|b| logic.outputs_for(b) != logic.outputs_for(after)).collect();
+    let distance = |b: &Vec<bool>| b.iter().zip(after).filter(|(x, y)| x != y).count();
+    let least = others.iter().map(distance).min().unwrap_or(0);
+    others.into_iter().filter(|b| distance(b) == least).collect()
 }
 
-/// Every trial of a delay family over the table's grid
-pub fn delay_cases(logic: &Logic, family: Family) -> Vec<Case> {
+/// How long each vector stands before the next, for each load of the
+/// table: four delays and five slews of the slowest arc at the least
+/// slew, and no less than 2 ns. A held output drifts while it floats, so
+/// the clock arcs depend on this time.
+pub fn hold_times(gathered: &Gathered) -> [f64; 5] {
+    let mut found = [LEAST_HOLD; 5];
+    for grid in gathered.arcs.values() {
+        for (j, slot) in found.iter_mut().enumerate() {
+            if let Some((delay, slew, _)) = grid[0][j] {
+                *slot = slot.max(4.0 * delay + 5.0 * slew);
+            }
+        }
+    }
+    found
+}
+
+/// The slew of edges that only set up a state
+fn quick(hold: f64) -> f64 {
+    QUICK.max(hold / 200.0)
+}
+
+/// Every trial of a delay family over the table's grid. A clock arc
+/// closes the cell, moves the data one pair at a time, and opens it
+/// again, each after the hold time of its load.
+pub fn delay_cases(logic: &Logic, family: Family, holds: &[f64; 5]) -> Vec<Case> {
     let mut cases = Vec::new();
     let vectors = logic.data_vectors();
     for (i, &slew) in DELAY_SLEWS.iter().enumerate() {
@@ -114,18 +138,24 @@ pub fn delay_cases(logic: &Logic, family: Family) -> Vec<Case> {
                     }
                 }
                 Family::Clock => {
+                    let hold = holds[j];
+                    let edge = quick(hold);
                     for after in &vectors {
-                        for before in vectors.iter().filter(|b| logic.outputs_for(b) != logic.outputs_for(after)) {
-                            let close = START + ramp(QUICK) / 2.0 + 20e-12;
-                            let change = close + SETTLE_STEP;
-                            let event = change + SETTLE_STEP + half;
+                        for before in nearest_ways(logic, after) {
+                            let close = START + ramp(edge) / 2.0 + 20e-12;
+                            let mut steps = vec![Step { pins: clock_pins(logic), at: close, slew: edge }];
+                            let mut at = close;
+                            for (k, pair) in logic.data.iter().enumerate() {
+                                if before[k] != after[k] {
+                                    at += hold;
+                                    steps.push(Step { pins: logic.pins_of(pair), at, slew: edge });
+                                }
+                            }
+                            let event = at + hold + 2.0 * half;
+                            steps.push(Step { pins: clock_pins(logic), at: event, slew });
                             let trial = Trial {
-                                start: logic.levels(before, false),
-                                steps: vec![
-                                    Step { pins: clock_pins(logic), at: close, slew: QUICK },
-                                    Step { pins: moved_pins(logic, before, after), at: change, slew: QUICK },
-                                    Step { pins: clock_pins(logic), at: event, slew },
-                                ],
+                                start: logic.levels(&before, false),
+                                steps,
                                 load,
                                 from: event - half - 10e-12,
                                 end: event + half + settle(load),

@@ -128,13 +128,9 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
     let mut tasks = Vec::new();
     for (at, unit) in units.iter().enumerate() {
         let logic = &unit.subject.logic;
-        let families: Vec<Family> = (0..logic.data.len()).map(Family::Data).chain([Family::Clock]).collect();
-        for family in families {
-            let cases = characterise::delay_cases(logic, family);
-            let pin = match family {
-                Family::Data(p) => logic.data[p].pin,
-                Family::Clock => logic.clock.pin,
-            };
+        for p in 0..logic.data.len() {
+            let cases = characterise::delay_cases(logic, Family::Data(p), &[0.0; 5]);
+            let pin = logic.data[p].pin;
             jobs.push(unit.transient(&format!("{pin} arcs"), &format!("arcs_{pin}"), cases.iter().map(|c| c.trial.clone()).collect())?);
             tasks.push(Task::Delay { at, cases });
         }
@@ -194,6 +190,17 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
     for round in 0..characterise::ROUNDS {
         if round > 0 {
             (jobs, tasks) = constraint_jobs(round, &searches)?;
+        }
+
+        // Clock arcs once the data arcs give each load's hold time
+        if round == 1 {
+            for (at, unit) in units.iter().enumerate() {
+                let holds = characterise::hold_times(&gathered[at]);
+                let cases = characterise::delay_cases(&unit.subject.logic, Family::Clock, &holds);
+                let pin = unit.subject.logic.clock.pin;
+                jobs.push(unit.transient(&format!("{pin} arcs"), &format!("arcs_{pin}"), cases.iter().map(|c| c.trial.clone()).collect())?);
+                tasks.push(Task::Delay { at, cases });
+            }
         }
         let outputs = pool::run(&jobs, workers, &format!("round {}", round + 1))?;
         for ((job, task), output) in jobs.iter().zip(&tasks).zip(outputs) {
