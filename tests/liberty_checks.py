@@ -1,0 +1,323 @@
+# Second simulation of the Liberty figures that sign-off compares only roughly
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "gecas16__c2lat_1"
+CORNER = "tt_027C_1v80"
+VDD = 1.8
+TEMP = 27
+# Table point of every check: 150 ps edges, the rated load for delays and
+# energy, the least load for the constraints as characterised
+SLEW = 0.15
+LOAD = 0.005
+LIGHT_FF = 0.5
+
+
+class Failure(Exception):
+    pass
+
+
+# Liberty reading
+
+def block(text, head, start=0):
+    """The text inside the braces of the first group whose head matches, from start."""
+    match = re.compile(head).search(text, start)
+    if not match:
+        raise Failure(f"no group matching {head!r}")
+    opening = text.index("{", match.end() - 1)
+    depth = 0
+    for at in range(opening, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[opening + 1:at]
+    raise Failure(f"group {head!r} is not closed")
+
+
+def groups(text, kind):
+    """Every top-level group of one kind inside a block's text."""
+    found, at = [], 0
+    pattern = re.compile(rf"\b{kind}\s*\(([^)]*)\)\s*\{{")
+    while match := pattern.search(text, at):
+        body = block(text, re.escape(match.group(0)), match.start())
+        found.append((match.group(1).strip().strip('"'), body))
+        at = match.start() + len(match.group(0)) + len(body) + 1
+    return found
+
+
+def attribute(text, name):
+    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*)\"?\s*;", text)
+    if not match:
+        raise Failure(f"no attribute {name}")
+    return match.group(1).strip()
+
+
+def numbers(text, name):
+    match = re.search(rf"\b{name}\s*\(\s*((?:\"[^\"]*\"[\s,\\]*)+)\)\s*;", text)
+    if not match:
+        raise Failure(f"no {name}")
+    try:
+        return [[float(word) for word in row.split(",")] for row in re.findall(r"\"([^\"]*)\"", match.group(1))]
+    except ValueError as error:
+        raise Failure(f"{name} is not numbers: {error}") from error
+
+
+def entry(table, first, second=None):
+    """A table's value at a grid point of its own index."""
+    index_1 = numbers(table, "index_1")[0]
+    values = numbers(table, "values")
+    index_2 = numbers(table, "index_2")[0] if second is not None else [None]
+    try:
+        row = next(k for k, value in enumerate(index_1) if math.isclose(value, first, abs_tol=1e-9))
+        column = next(k for k, value in enumerate(index_2) if second is None or math.isclose(value, second, abs_tol=1e-9))
+    except StopIteration:
+        raise Failure(f"({first}, {second}) is not a point of the table") from None
+    return values[row][column]
+
+
+def pin_group(library, cell, pin):
+    body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
+    for name, text in groups(body, "pin"):
+        if name == pin:
+            return body, text
+    raise Failure(f"{cell} has no pin {pin}")
+
+
+def stated(library, cell, pin, group, related, table, first, second=None, kind=None):
+    """A table entry of an internal_power or timing group, by its related pin."""
+    _, text = pin_group(library, cell, pin)
+    for _, body in groups(text, group):
+        if attribute(body, "related_pin") != related:
+            continue
+        if kind and attribute(body, "timing_type") != kind:
+            continue
+        return entry(block(body, rf"\b{table}\s*\(\"[^\"]*\"\)\s*\{{"), first, second)
+    raise Failure(f"{cell} {pin} has no {group} from {related} with {table}")
+
+
+def leakage(library, cell, when):
+    body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
+    for _, text in groups(body, "leakage_power"):
+        if attribute(text, "when") == when:
+            return float(attribute(text, "value"))
+    raise Failure(f"{cell} has no leakage state {when}")
+
+
+# Simulation
+
+def header(netlist):
+    ports = None
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == CELL:
+            ports = [word.lower() for word in words[2:]]
+    if not ports:
+        raise Failure(f"{netlist}: no .subckt {CELL}")
+    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
+    return "\n".join([
+        f"* {CELL} at {CORNER}, second simulation",
+        f".lib \"{kit}\" tt",
+        f".temp {TEMP}",
+        f".include \"{netlist}\"",
+        "vpwr vpwr 0 1.8", "vpb vpb 0 1.8", "vgnd vgnd 0 0", "vnb vnb 0 0",
+        f"xdut {' '.join(ports)} {CELL}",
+    ])
+
+
+def ramp(slew):
+    """A straight ramp's full length for a 20 to 80 % slew"""
+    return slew / 0.6
+
+
+def run(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|failed", log):
+        raise Failure(f"ngspice failed on {name}; see {path.with_suffix('.log')}")
+    return log
+
+
+def measured(log, name):
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise Failure(f"ngspice printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise Failure(f"ngspice printed {name} as {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise Failure(f"ngspice printed {name} as {value}")
+    return value
+
+
+def energy_run(head, folder, rising):
+    """Supply energy of one D edge with the cell open, less leakage and the load's CV2 on a rise."""
+    start, end = 1e-9, 11e-9
+    low, high = (VDD, 0.0) if rising else (0.0, VDD)
+    deck = "\n".join([
+        head, "vc c 0 0", "vcb cb 0 1.8",
+        f"vd d 0 pwl(0 {low} {start} {low} {start + ramp(SLEW) * 1e-9} {high})",
+        f"cload y 0 {LOAD * 1e-12}",
+        ".tran 1p 11n",
+        f".meas tran qpwr integ i(vpwr) from={start - 1e-11} to={end}",
+        f".meas tran qpb integ i(vpb) from={start - 1e-11} to={end}",
+        f".meas tran ipwr find i(vpwr) at={end}",
+        f".meas tran ipb find i(vpb) at={end}",
+    ])
+    log = run(deck, folder, "energy_rise" if rising else "energy_fall")
+    charge = measured(log, "qpwr") + measured(log, "qpb") - (measured(log, "ipwr") + measured(log, "ipb")) * (end - start + 1e-11)
+    joules = -VDD * charge - (LOAD * 1e-12 * VDD * VDD if rising else 0.0)
+    return joules / 1e-12
+
+
+def leakage_run(head, folder):
+    """Power of every source with D high and the cell open."""
+    deck = "\n".join([head, "vc c 0 0", "vcb cb 0 1.8", "vd d 0 1.8", ".op",
+                      ".control", "op", "print i(vpwr) i(vpb) i(vd) i(vcb)", ".endc"])
+    log = run(deck, folder, "leakage")
+    amperes = sum(measured(log, f"i({source})") for source in ("vpwr", "vpb", "vd", "vcb"))
+    return -VDD * amperes / 1e-9
+
+
+def constraint_run(head, folder, kind, gap):
+    """D rising a gap before (setup) or after (hold) C rises, and 2 ns away:
+    the data-to-output delays, or the held output's lowest levels."""
+    clock_edge = ramp(SLEW) * 1e-9
+    lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
+    lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
+    lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
+    clock = 3e-9
+    near = clock - gap if kind == "setup" else clock + gap
+    far = clock - 2e-9 if kind == "setup" else clock + 2e-9
+    half = clock_edge / 2
+    deck = "\n".join(lines + [
+        f"vc c 0 pwl(0 0 {clock - half} 0 {clock + half} 1.8)",
+        f"vcb cb 0 pwl(0 1.8 {clock - half} 1.8 {clock + half} 0)",
+        f"vdn dn 0 pwl(0 0 {near - half} 0 {near + half} 1.8)",
+        f"vdf df 0 pwl(0 0 {far - half} 0 {far + half} 1.8)",
+        f"cn yn 0 {LIGHT_FF}f", f"cf yf 0 {LIGHT_FF}f",
+        ".tran 1p 8n",
+    ] + ([
+        ".meas tran dnear trig v(dn) val=0.9 rise=1 targ v(yn) val=0.9 fall=last",
+        ".meas tran dfar trig v(df) val=0.9 rise=1 targ v(yf) val=0.9 fall=last",
+    ] if kind == "setup" else [
+        f".meas tran ynear min v(yn) from={min(near, clock) - half} to=8n",
+        f".meas tran yfar min v(yf) from={min(far, clock) - half} to=8n",
+    ]))
+    log = run(deck, folder, kind)
+    if kind == "setup":
+        return measured(log, "dnear"), measured(log, "dfar")
+    return (VDD - measured(log, "ynear")) / VDD, (VDD - measured(log, "yfar")) / VDD
+
+
+# Comparison
+
+def near(name, found, expected, relative, absolute=0.0):
+    """Whether a figure lies within a share of the stated one, or an absolute amount."""
+    allowed = max(relative * abs(expected), absolute)
+    ok = abs(found - expected) <= allowed
+    print(f"liberty_checks {name}: second simulation {found:.6g}, Liberty {expected:.6g}, allowed {allowed:.3g}: {'ok' if ok else 'FAILED'}")
+    return ok
+
+
+def within(name, found, low, high):
+    ok = low <= found <= high
+    print(f"liberty_checks {name}: {found:.4g}, expected {low:g} to {high:g}: {'ok' if ok else 'FAILED'}")
+    return ok
+
+
+def checks(library, netlist, folder):
+    head = header(netlist)
+    results = []
+
+    # Internal energy of Y from D, both edges; the rise is large, the fall small
+    rise = stated(library, CELL, "Y", "internal_power", "D", "rise_power", SLEW, LOAD)
+    fall = stated(library, CELL, "Y", "internal_power", "D", "fall_power", SLEW, LOAD)
+    results.append(near("energy Y rise from D (pJ)", energy_run(head, folder, True), rise, 0.10))
+    results.append(near("energy Y fall from D (pJ)", energy_run(head, folder, False), fall, 0.10, 0.0001))
+
+    # Leakage of the open cell with D high
+    results.append(near("leakage !C&D (nW)", leakage_run(head, folder), leakage(library, CELL, "!C&D"), 0.05))
+
+    # Setup: the delay has grown by the stated share at the stated time
+    setup = stated(library, CELL, "D", "timing", "C", "rise_constraint", SLEW, SLEW, "setup_rising")
+    pushed, free = constraint_run(head, folder, "setup", setup * 1e-9)
+    results.append(within(f"setup of D rise {setup * 1e3:.1f} ps: delay push-out", pushed / free - 1, 0.05, 0.15))
+
+    # Hold: the held output moves by the stated share more than with data far away
+    hold = stated(library, CELL, "D", "timing", "C", "rise_constraint", SLEW, SLEW, "hold_rising")
+    moved, still = constraint_run(head, folder, "hold", hold * 1e-9)
+    results.append(within(f"hold of D rise {hold * 1e3:.1f} ps: extra movement of the held Y", moved - still, 0.05, 0.15))
+    return all(results)
+
+
+def self_test():
+    """The comparisons and readers refuse what they must."""
+    cases = [
+        ("a value just inside its share passes", near("self", 1.099, 1.0, 0.10), True),
+        ("a value just past its share fails", near("self", 1.101, 1.0, 0.10), False),
+        ("a value just below its share fails", near("self", 0.899, 1.0, 0.10), False),
+        ("an absolute allowance covers a small value", near("self", 0.0005, 0.0003, 0.10, 0.0003), True),
+        ("a window's edges hold", within("self", 0.15, 0.05, 0.15), True),
+        ("just past a window's edge fails", within("self", 0.1501, 0.05, 0.15), False),
+    ]
+    passed = all(result == wanted for _, result, wanted in cases)
+    library = 'library ("x") { cell ("c") { pin ("Y") { timing () { related_pin : "D"; cell_rise ("t") { index_1 ("0.1, 0.2"); index_2 ("0.5"); values ("1", "2"); } } } } }'
+    refusals = [
+        ("a point off the grid", lambda: stated(library, "c", "Y", "timing", "D", "cell_rise", 0.15, 0.5)),
+        ("a missing pin", lambda: stated(library, "c", "X", "timing", "D", "cell_rise", 0.1, 0.5)),
+        ("a missing cell", lambda: stated(library, "d", "Y", "timing", "D", "cell_rise", 0.1, 0.5)),
+        ("an unclosed group", lambda: block('cell ("c") { pin ("Y") {', r'cell\s*\("c"\)\s*\{')),
+        ("garbled values", lambda: numbers('values ("1, x");', "values")),
+        ("a measure printed twice", lambda: measured("e = 1\ne = 2\n", "e")),
+        ("a measure that failed", lambda: measured("e = failed\n", "e")),
+        ("a missing measure", lambda: measured("f = 1\n", "e")),
+    ]
+    for name, attempt in refusals:
+        try:
+            attempt()
+            print(f"self-test {name}: NOT refused")
+            passed = False
+        except Failure as error:
+            print(f"self-test {name}: refused ({error})")
+    if stated(library, "c", "Y", "timing", "D", "cell_rise", 0.2, 0.5) != 2.0:
+        print("self-test a grid point: wrong entry")
+        passed = False
+    return passed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Simulate energy, leakage, setup and hold of one cell again, apart from gecas liberty")
+    parser.add_argument("--build", default="build", help="folder of lib/ (default: build)")
+    parser.add_argument("--extracted", default="build/extracted", help="netlists from signoff extract")
+    parser.add_argument("--self-test", action="store_true", help="show that the comparisons refuse what they must")
+    args = parser.parse_args()
+    if args.self_test:
+        passed = self_test()
+        print("self-test passed" if passed else "self-test failed")
+        return 0 if passed else 1
+    try:
+        library = (ROOT / args.build / "lib" / f"gecas16__{CORNER}.lib").read_text()
+        netlist = (ROOT / args.extracted / f"{CELL}.spice").resolve()
+        folder = ROOT / args.build / "liberty_checks"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        passed = checks(library, netlist, folder)
+    except (Failure, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"liberty_checks FAILED: {error}")
+        return 1
+    print("liberty_checks passed" if passed else "liberty_checks failed")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
