@@ -816,3 +816,686 @@ fn data_sense(logic: &Logic, pair: usize, output: usize, when: Option<&str>) -> 
         _ => Err(Error::new(format!("{}: {} has no single sense to {}", logic.cell, logic.data[pair].pin, logic.outputs[output]))),
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells;
+
+    const VDD: f64 = 1.8;
+
+    fn logic(cell: &str) -> Logic {
+        Logic::of(&cells::find(cell).unwrap()).unwrap()
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_027C_1v80".to_string(), process: "tt".to_string(), vdd: VDD, temp: 27.0 }
+    }
+
+    /// Waves from rows of a time and one value per name, as wrdata writes them
+    fn waves(names: &[&str], rows: &[&[f64]]) -> Waves {
+        let mut text = format!("time {}\n", names.join(" "));
+        for row in rows {
+            let words: Vec<String> = row.iter().map(|v| format!("{v:e}")).collect();
+            text.push_str(&words.join(" "));
+            text.push('\n');
+        }
+        let names: Vec<String> = names.iter().map(|n| n.to_string()).collect();
+        let end = rows.last().unwrap()[0];
+        Waves::parse(&text, &names, end, "test").unwrap()
+    }
+
+    /// An output that ramps from 0 V to `top` through half the supply at `middle`
+    fn rise_through(middle: f64, top: f64) -> Waves {
+        let start = middle - 0.5 * VDD / top * 0.2e-9;
+        waves(&["v(y)"], &[&[0.0, 0.0], &[start, 0.0], &[start + 0.2e-9, top], &[3e-9, top]])
+    }
+
+    /// An output that leaves `level` by `share` of the swing at 1.2 ns and comes back
+    fn bump(level: f64, share: f64, end: f64) -> Waves {
+        let peak = if level > 0.0 { level - share * VDD } else { share * VDD };
+        waves(&["v(y)"], &[&[0.0, level], &[1.1e-9, level], &[1.2e-9, peak], &[1.3e-9, end], &[3e-9, end]])
+    }
+
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() <= 1e-9 * expected.abs().max(1e-30)
+    }
+
+    // Bracket updates
+
+    fn search(kind: Constraint) -> Search {
+        let found = searches(&logic("gecas16__c2lat_1"), 0, kind, false);
+        found.into_iter().next().unwrap()
+    }
+
+    fn first_round(measures: [f64; 8]) -> Vec<(f64, f64)> {
+        search(Constraint::Setup).gaps(0).into_iter().zip(measures).collect()
+    }
+
+    #[test]
+    fn a_round_where_every_gap_passes_fails() {
+        let mut search = search(Constraint::Setup);
+        let error = search.update(&first_round([-0.5, -0.1, -0.1, -0.1, -0.1, -0.1, -0.2, -0.3])).unwrap_err();
+        assert!(error.to_string().contains("search range holds no limit"), "{error}");
+        assert!(search.fail.is_none() && search.pass.is_none());
+
+        // Exactly zero is a pass
+        assert!(search.update(&first_round([0.0; 8])).is_err());
+    }
+
+    #[test]
+    fn a_round_whose_largest_gap_fails_fails() {
+        // The far gap comes first in the round but is the largest
+        let mut search = search(Constraint::Setup);
+        let error = search.update(&first_round([1e-6, 0.5, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4])).unwrap_err();
+        assert!(error.to_string().contains("fails even with the data 2.00 ns"), "{error}");
+        assert!(search.fail.is_none() && search.pass.is_none());
+    }
+
+    #[test]
+    fn a_round_brackets_its_last_failure() {
+        let mut search = search(Constraint::Setup);
+        search.update(&first_round([-0.2, f64::INFINITY, f64::INFINITY, 0.3, -0.05, -0.1, -0.1, -0.2])).unwrap();
+        assert_eq!(search.fail, Some((-0.1e-9, 0.3)));
+        assert_eq!(search.pass, Some((0.1e-9, -0.05)));
+    }
+
+    #[test]
+    fn a_pass_below_a_failure_does_not_move_the_bracket() {
+        // Pass, fail, pass from the least gap up
+        let mut search = search(Constraint::Setup);
+        search.update(&[(0.1e-9, -0.01), (0.2e-9, 0.02), (0.3e-9, -0.03), (2e-9, -0.1)]).unwrap();
+        assert_eq!(search.fail, Some((0.2e-9, 0.02)));
+        assert_eq!(search.pass, Some((0.3e-9, -0.03)));
+
+        // The same runs in another order
+        let mut search = self::search(Constraint::Setup);
+        search.update(&[(2e-9, -0.1), (0.3e-9, -0.03), (0.2e-9, 0.02), (0.1e-9, -0.01)]).unwrap();
+        assert_eq!(search.fail, Some((0.2e-9, 0.02)));
+        assert_eq!(search.pass, Some((0.3e-9, -0.03)));
+    }
+
+    #[test]
+    fn a_later_round_keeps_the_previous_bracket() {
+        let bracketed = || {
+            let mut search = search(Constraint::Hold);
+            search.fail = Some((0.1e-9, 0.2));
+            search.pass = Some((0.6e-9, -0.1));
+            search
+        };
+        let gaps = bracketed().gaps(1);
+        assert_eq!(gaps.len(), LATER_GAPS);
+        assert!(gaps.iter().all(|g| *g > 0.1e-9 && *g < 0.6e-9), "{gaps:?}");
+
+        // Every new gap passes, so the old failure stays below them
+        let mut search = bracketed();
+        search.update(&gaps.iter().map(|g| (*g, -0.01)).collect::<Vec<_>>()).unwrap();
+        assert_eq!(search.fail, Some((0.1e-9, 0.2)));
+        assert_eq!(search.pass, Some((gaps[0], -0.01)));
+
+        // Every new gap fails, so the old pass stays above them
+        let mut search = bracketed();
+        search.update(&gaps.iter().map(|g| (*g, 0.01)).collect::<Vec<_>>()).unwrap();
+        assert_eq!(search.fail, Some((gaps[3], 0.01)));
+        assert_eq!(search.pass, Some((0.6e-9, -0.1)));
+
+        // A round with nothing in it leaves the bracket as it was
+        let mut search = bracketed();
+        search.update(&[]).unwrap();
+        assert_eq!(search.fail, Some((0.1e-9, 0.2)));
+        assert_eq!(search.pass, Some((0.6e-9, -0.1)));
+    }
+
+    #[test]
+    #[ignore = "known miss: an empty round with no bracket panics on an index instead of returning an error"]
+    fn an_empty_first_round_fails() {
+        let mut search = search(Constraint::Setup);
+        assert!(search.update(&[]).is_err());
+    }
+
+    #[test]
+    #[ignore = "known miss: a NaN measure counts as a pass, and the limit it brackets comes out NaN"]
+    fn a_garbled_measure_fails() {
+        let mut search = search(Constraint::Setup);
+        let runs = [(-0.4e-9, 0.5), (-0.1e-9, f64::NAN), (0.1e-9, -0.1), (2e-9, -0.2)];
+        let updated = search.update(&runs);
+        assert!(updated.is_err(), "{search:?} gives {:?}", search.limit());
+    }
+
+    // Limits from a bracket
+
+    #[test]
+    fn a_limit_lies_between_its_fail_and_pass() {
+        let mut search = search(Constraint::Setup);
+        search.fail = Some((0.1e-9, 0.3));
+        search.pass = Some((0.5e-9, -0.1));
+        assert!(close(search.limit().unwrap(), 0.4e-9));
+
+        // A pass just under the criterion puts the limit next to it
+        search.pass = Some((0.5e-9, -1e-6));
+        let limit = search.limit().unwrap();
+        assert!(limit < 0.5e-9 && limit > 0.4999e-9, "{limit:e}");
+    }
+
+    #[test]
+    fn an_infinite_failure_gives_the_passing_gap() {
+        let mut search = search(Constraint::Hold);
+        search.fail = Some((0.1e-9, f64::INFINITY));
+        search.pass = Some((0.5e-9, -0.1));
+        assert_eq!(search.limit().unwrap(), 0.5e-9);
+    }
+
+    #[test]
+    fn a_search_without_a_bracket_has_no_limit() {
+        let mut search = search(Constraint::Setup);
+        assert!(search.limit().unwrap_err().to_string().contains("no bracket"));
+        search.pass = Some((0.5e-9, -0.1));
+        assert!(search.limit().is_err());
+        search.pass = None;
+        search.fail = Some((0.1e-9, 0.3));
+        assert!(search.limit().is_err());
+    }
+
+    // Setup and hold measures
+
+    #[test]
+    fn setup_fails_just_past_a_tenth_of_push_out() {
+        let logic = logic("gecas16__c2lat_1");
+        let mut search = search(Constraint::Setup);
+        let (data, from) = (1e-9, 0.5e-9);
+
+        // The far run's output crosses half the supply 200 ps after the data
+        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), data, from).unwrap();
+        assert_eq!(search.reference.len(), 1);
+        assert!(close(search.reference[0], 0.2e-9), "{:?}", search.reference);
+
+        let under = search.measure(&logic, VDD, &rise_through(data + 0.2e-9 * 1.099, VDD), data, from).unwrap();
+        let over = search.measure(&logic, VDD, &rise_through(data + 0.2e-9 * 1.101, VDD), data, from).unwrap();
+        assert!(under < 0.0 && (under + 0.001).abs() < 1e-9, "{under}");
+        assert!(over > 0.0 && (over - 0.001).abs() < 1e-9, "{over}");
+    }
+
+    #[test]
+    fn setup_of_an_output_at_the_wrong_level_is_infinite() {
+        let logic = logic("gecas16__c2lat_1");
+        let mut search = search(Constraint::Setup);
+        let (data, from) = (1e-9, 0.5e-9);
+        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), data, from).unwrap();
+
+        // Stays low
+        let low = waves(&["v(y)"], &[&[0.0, 0.0], &[3e-9, 0.0]]);
+        assert_eq!(search.measure(&logic, VDD, &low, data, from).unwrap(), f64::INFINITY);
+
+        // Ends just more and just less than 30 % of the swing from its rail
+        let short = rise_through(1.2e-9, 0.69 * VDD);
+        assert_eq!(search.measure(&logic, VDD, &short, data, from).unwrap(), f64::INFINITY);
+        let near = rise_through(1.2e-9, 0.71 * VDD);
+        assert!(search.measure(&logic, VDD, &near, data, from).unwrap().is_finite());
+
+        // A far run that ends wrong gives no reference
+        let mut fresh = self::search(Constraint::Setup);
+        let error = fresh.set_reference(&logic, VDD, &low, data, from).unwrap_err();
+        assert!(error.to_string().contains("Y ends at the wrong level"), "{error}");
+    }
+
+    #[test]
+    fn setup_without_the_output_vector_fails() {
+        let logic = logic("gecas16__c2lat_1");
+        let mut search = search(Constraint::Setup);
+        let other = waves(&["v(x)"], &[&[0.0, 0.0], &[3e-9, 1.8]]);
+        assert!(search.set_reference(&logic, VDD, &other, 1e-9, 0.5e-9).is_err());
+        search.reference = vec![0.2e-9];
+        assert!(search.measure(&logic, VDD, &other, 1e-9, 0.5e-9).is_err());
+    }
+
+    #[test]
+    fn hold_fails_just_past_a_tenth_of_the_swing_beyond_the_reference() {
+        let logic = logic("gecas16__c2lat_1");
+        let (data, from) = (1e-9, 0.5e-9);
+
+        // D falls, so Y holds low
+        let mut search = search(Constraint::Hold);
+        assert_eq!(logic.outputs_for(&search.before), vec![false]);
+        search.set_reference(&logic, VDD, &bump(0.0, 0.05, 0.0), data, from).unwrap();
+        assert!(close(search.reference[0], 0.05), "{:?}", search.reference);
+        let under = search.measure(&logic, VDD, &bump(0.0, 0.149, 0.0), data, from).unwrap();
+        let over = search.measure(&logic, VDD, &bump(0.0, 0.151, 0.0), data, from).unwrap();
+        assert!(under < 0.0 && (under + 0.001).abs() < 1e-9, "{under}");
+        assert!(over > 0.0 && (over - 0.001).abs() < 1e-9, "{over}");
+
+        // D rises, so Y holds high and dips
+        let mut search = searches(&logic, 0, Constraint::Hold, true).into_iter().next().unwrap();
+        assert_eq!(logic.outputs_for(&search.before), vec![true]);
+        search.set_reference(&logic, VDD, &bump(VDD, 0.02, VDD), data, from).unwrap();
+        assert!(search.measure(&logic, VDD, &bump(VDD, 0.119, VDD), data, from).unwrap() < 0.0);
+        assert!(search.measure(&logic, VDD, &bump(VDD, 0.121, VDD), data, from).unwrap() > 0.0);
+    }
+
+    #[test]
+    fn hold_of_an_output_that_flips_is_infinite() {
+        let logic = logic("gecas16__c2lat_1");
+        let (data, from) = (1e-9, 0.5e-9);
+        let mut search = search(Constraint::Hold);
+        search.set_reference(&logic, VDD, &bump(0.0, 0.0, 0.0), data, from).unwrap();
+        assert_eq!(search.reference, vec![0.0]);
+
+        // Ends just more and just less than 30 % of the swing from the held level
+        assert_eq!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.31 * VDD), data, from).unwrap(), f64::INFINITY);
+        assert!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.29 * VDD), data, from).unwrap() > 0.0);
+
+        let mut fresh = self::search(Constraint::Hold);
+        assert!(fresh.set_reference(&logic, VDD, &bump(0.0, 1.0, VDD), data, from).is_err());
+    }
+
+    // Slowest case and largest limit at each point
+
+    fn measured(delay: f64, slew: f64, energy: f64) -> Measured {
+        Measured { edges: vec![(0, true, delay, slew)], energy, capacitance: Vec::new() }
+    }
+
+    #[test]
+    fn the_slower_case_at_a_point_is_kept_in_either_order() {
+        let logic = logic("gecas16__c2nor2_1");
+        let cases: Vec<Case> = delay_cases(&logic, Family::Clock, &[LEAST_HOLD; 5])
+            .into_iter()
+            .filter(|c| c.slew == 1 && c.load == 2 && c.after == [false, false])
+            .collect();
+        assert_eq!(cases.len(), 2);
+        let fast = measured(100e-12, 30e-12, 5e-15);
+        let slow = measured(120e-12, 20e-12, 7e-15);
+        for order in [[(&cases[0], &fast), (&cases[1], &slow)], [(&cases[1], &slow), (&cases[0], &fast)]] {
+            let mut gathered = Gathered::default();
+            for (case, measured) in order {
+                gathered.add_case(&logic, case, measured);
+            }
+            assert_eq!(gathered.arcs[&(Family::Clock, 0, true, None)][1][2], Some((120e-12, 20e-12, 7e-15)));
+            assert_eq!(gathered.energy[&(Family::Clock, 0, true)][1][2], Some((120e-12, 7e-15)));
+            assert_eq!(gathered.arcs[&(Family::Clock, 0, true, None)][2][1], None);
+        }
+    }
+
+    #[test]
+    fn the_larger_limit_over_side_states_is_kept_in_either_order() {
+        let search = searches(&logic("gecas16__c2nand2_1"), 0, Constraint::Hold, true).into_iter().next().unwrap();
+        for order in [[-30e-12, 10e-12], [10e-12, -30e-12]] {
+            let mut gathered = Gathered::default();
+            for limit in order {
+                gathered.add_limit(&search, limit);
+            }
+            let grid = &gathered.constraints[&(0, Constraint::Hold, true)];
+            assert_eq!(grid[search.clock_slew][search.data_slew], Some(10e-12));
+        }
+
+        // A lone negative limit stays negative
+        let mut gathered = Gathered::default();
+        gathered.add_limit(&search, -30e-12);
+        assert_eq!(gathered.constraints[&(0, Constraint::Hold, true)][0][0], Some(-30e-12));
+    }
+
+    // Hold times of the clock arcs
+
+    #[test]
+    fn hold_times_start_at_two_nanoseconds() {
+        assert_eq!(hold_times(&Gathered::default()), [2e-9; 5]);
+    }
+
+    #[test]
+    fn a_slow_arc_raises_the_hold_time_of_its_load() {
+        let arc = |delay: f64, slew: f64, load: usize| {
+            let mut grid = empty(5, 5);
+            grid[0][load] = Some((delay, slew, 1e-15));
+            // Slower edges at larger slews are left out
+            grid[4][load] = Some((1e-9, 1e-9, 1e-15));
+            grid
+        };
+        for (first, second) in [((0.4e-9, 0.1e-9), (0.3e-9, 0.1e-9)), ((0.3e-9, 0.1e-9), (0.4e-9, 0.1e-9))] {
+            let mut gathered = Gathered::default();
+            gathered.arcs.insert((Family::Data(0), 0, true, None), arc(first.0, first.1, 3));
+            gathered.arcs.insert((Family::Data(0), 0, false, None), arc(second.0, second.1, 3));
+
+            // Exactly 2 ns at load 1, just past it at load 2
+            gathered.arcs.insert((Family::Data(1), 0, true, None), arc(0.25e-9, 0.2e-9, 1));
+            gathered.arcs.insert((Family::Data(1), 0, false, None), arc(0.25e-9, 0.2001e-9, 2));
+            let holds = hold_times(&gathered);
+            assert_eq!(holds[0], 2e-9);
+            assert_eq!(holds[1], 2e-9);
+            assert!(close(holds[2], 2.0005e-9), "{holds:?}");
+            assert!(close(holds[3], 2.1e-9), "{holds:?}");
+            assert_eq!(holds[4], 2e-9);
+        }
+    }
+
+    // Delay cases
+
+    #[test]
+    fn a_rising_nor_is_reached_from_one_pair_away() {
+        let logic = logic("gecas16__c2nor2_1");
+        assert_eq!(nearest_ways(&logic, &[false, false]), vec![vec![false, true], vec![true, false]]);
+        assert_eq!(nearest_ways(&logic, &[true, true]), vec![vec![false, false]]);
+        assert_eq!(nearest_ways(&logic, &[false, true]), vec![vec![false, false]]);
+    }
+
+    #[test]
+    fn a_falling_nor_moves_both_pairs_one_hold_apart() {
+        let logic = logic("gecas16__c2nor2_1");
+        let holds = [2e-9, 2.5e-9, 3e-9, 3.5e-9, 4e-9];
+        let cases = delay_cases(&logic, Family::Clock, &holds);
+        assert_eq!(cases.len(), 25 * 5);
+        let (a, b) = (logic.pins_of(&logic.data[0]), logic.pins_of(&logic.data[1]));
+        for case in cases.iter().filter(|c| c.after == [true, true]) {
+            let hold = holds[case.load];
+            let steps = &case.trial.steps;
+            assert_eq!(case.before, [false, false]);
+            assert_eq!(case.trial.start, logic.levels(&[false, false], false));
+            assert_eq!(steps.len(), 4);
+            assert_eq!((&steps[1].pins, &steps[2].pins), (&a, &b));
+            assert!(close(steps[1].at - steps[0].at, hold) && close(steps[2].at - steps[1].at, hold), "{steps:?}");
+            assert_eq!(steps[3].at, case.event);
+            assert!(close(steps[3].at - steps[2].at, hold + ramp(DELAY_SLEWS[case.slew])), "{steps:?}");
+            assert_eq!(steps[3].slew, DELAY_SLEWS[case.slew]);
+            assert_eq!(steps[0].pins, steps[3].pins);
+        }
+        assert_eq!(cases.iter().filter(|c| c.after == [true, true]).count(), 25);
+
+        // Each rising case moves one pair
+        for case in cases.iter().filter(|c| c.after == [false, false]) {
+            assert_eq!(case.trial.steps.len(), 3);
+            assert!(case.before == [false, true] || case.before == [true, false], "{:?}", case.before);
+        }
+        assert_eq!(cases.iter().filter(|c| c.after == [false, false]).count(), 50);
+    }
+
+    #[test]
+    fn each_point_of_an_xor_data_family_has_four_cases() {
+        let logic = logic("gecas16__c2xor2_1");
+        for p in 0..2 {
+            let cases = delay_cases(&logic, Family::Data(p), &[0.0; 5]);
+            for slew in 0..5 {
+                for load in 0..5 {
+                    let here: Vec<&Case> = cases.iter().filter(|c| c.slew == slew && c.load == load).collect();
+                    assert_eq!(here.len(), 4, "pair {p} at {slew}, {load}");
+                    for case in here {
+                        let moved: Vec<usize> = (0..2).filter(|&k| case.before[k] != case.after[k]).collect();
+                        assert_eq!(moved, vec![p]);
+                        assert_eq!(case.trial.steps.len(), 1);
+                    }
+                }
+            }
+        }
+
+        // The nand's output moves only with the other input high
+        let nand = self::logic("gecas16__c2nand2_1");
+        assert_eq!(delay_cases(&nand, Family::Data(0), &[0.0; 5]).len(), 25 * 2);
+    }
+
+    // Leakage from operating points
+
+    /// Rows of VGND, VNB, VPB, VPWR, D, C, CB and Y for the latch's three
+    /// states, with 0.1 pA out of CB whether it is high or low
+    fn leakage_rows(states: &[(String, Vec<bool>, Vec<bool>)]) -> Vec<f64> {
+        let mut values = Vec::new();
+        for (_, _, outputs) in states {
+            values.extend([10e-12, 1e-12, -1e-12, -10e-12, 0.0, 0.0, -0.1e-12]);
+            values.push(if outputs[0] { VDD } else { 0.0 });
+        }
+        values
+    }
+
+    fn leakage(values: &[f64]) -> Result<Vec<(String, f64)>> {
+        let logic = logic("gecas16__c2lat_1");
+        let spec = cells::find("gecas16__c2lat_1").unwrap();
+        leakage_watts(&logic, spec.ports, &corner(), &leakage_states(&logic), values)
+    }
+
+    fn latch_states() -> Vec<(String, Vec<bool>, Vec<bool>)> {
+        leakage_states(&logic("gecas16__c2lat_1"))
+    }
+
+    #[test]
+    fn leakage_is_the_power_of_every_source() {
+        let found = leakage(&leakage_rows(&latch_states())).unwrap();
+        assert_eq!(found.iter().map(|(w, _)| w.as_str()).collect::<Vec<_>>(), ["!C&!D", "!C&D", "C&!D"]);
+
+        // 1.8 V times 1 pA, 10 pA and, while CB is high, 0.1 pA
+        for (when, watts) in &found {
+            let expected = if when.starts_with("!C") { 19.98e-12 } else { 19.8e-12 };
+            assert!(close(*watts, expected), "{when} {watts:e}");
+        }
+    }
+
+    #[test]
+    fn a_garbled_count_of_leakage_values_fails() {
+        let values = leakage_rows(&latch_states());
+        for count in [values.len() - 1, values.len() + 1, 0] {
+            let mut garbled = values.clone();
+            garbled.resize(count, 0.0);
+            let error = leakage(&garbled).unwrap_err();
+            assert!(error.to_string().contains("operating-point values for 3 states"), "{error}");
+        }
+    }
+
+    #[test]
+    fn an_output_away_from_its_level_fails() {
+        // Y is high in the first state and low in the second
+        for (state, away) in [(0, -1.0), (1, 1.0)] {
+            let at = state * 8 + 7;
+            let mut values = leakage_rows(&latch_states());
+            values[at] += away * 0.101 * VDD;
+            let error = leakage(&values).unwrap_err();
+            assert!(error.to_string().contains("Y sits at"), "{error}");
+            values[at] -= away * 0.002 * VDD;
+            assert!(leakage(&values).is_ok());
+        }
+    }
+
+    #[test]
+    #[ignore = "known miss: a NaN output level passes the level check, though printed() refuses NaN before it gets here"]
+    fn a_garbled_output_level_fails() {
+        let mut values = leakage_rows(&latch_states());
+        values[7] = f64::NAN;
+        assert!(leakage(&values).is_err());
+    }
+
+    #[test]
+    fn negative_or_huge_leakage_fails() {
+        // VPWR sinks current
+        let mut values = leakage_rows(&latch_states());
+        values[..4].copy_from_slice(&[0.0, 0.0, 0.0, 1e-18]);
+        values[6] = 0.0;
+        let error = leakage(&values).unwrap_err();
+        assert!(error.to_string().contains("leakage of state !C&!D is -1.800e-18 W"), "{error}");
+        values[3] = -1e-18;
+        assert!(leakage(&values).is_ok());
+
+        // Just under and just over a milliwatt
+        values[3] = -0.99e-3 / VDD;
+        assert!(leakage(&values).is_ok());
+        values[3] = -1.01e-3 / VDD;
+        assert!(leakage(&values).is_err());
+
+        values[3] = f64::NAN;
+        assert!(leakage(&values).is_err());
+    }
+
+    // Delay, slew, energy and capacitance of a case
+
+    const NAMES: [&str; 4] = ["v(y)", "i(vvpwr)", "i(vvpb)", "i(vd)"];
+
+    /// A latch case with D moving at 1 ns and Y switching to `rises`
+    fn latch_case(logic: &Logic, rises: bool) -> Case {
+        let before = vec![rises];
+        Case {
+            family: Family::Data(0),
+            slew: 0,
+            load: 1,
+            after: vec![!rises],
+            event: 1e-9,
+            trial: Trial {
+                start: logic.levels(&before, false),
+                steps: vec![Step { pins: logic.pins_of(&logic.data[0]), at: 1e-9, slew: DELAY_SLEWS[0] }],
+                load: DELAY_LOADS[1],
+                from: 0.5e-9,
+                end: 3e-9,
+            },
+            before,
+        }
+    }
+
+    /// Square pulses of 100 uA on VPWR and 1 uA on VPB from 1.0 to 1.2 ns
+    /// and of 10 uA into D from 1.0 to 1.1 ns, over 1 pA of standing
+    /// leakage, while Y ramps from `from` to `to` between 1.1 and 1.3 ns
+    fn pulse_waves(from: f64, to: f64) -> Waves {
+        let (leak, pwr, pb, d) = (-1e-12, -100e-6, -1e-6, 10e-6);
+        let middle = 0.5 * (from + to);
+        waves(
+            &NAMES,
+            &[
+                &[0.0, from, leak, 0.0, 0.0],
+                &[1.0e-9, from, leak, 0.0, 0.0],
+                &[1.0e-9, from, leak + pwr, pb, d],
+                &[1.1e-9, from, leak + pwr, pb, d],
+                &[1.1e-9, from, leak + pwr, pb, 0.0],
+                &[1.2e-9, middle, leak + pwr, pb, 0.0],
+                &[1.2e-9, middle, leak, 0.0, 0.0],
+                &[1.3e-9, to, leak, 0.0, 0.0],
+                &[3e-9, to, leak, 0.0, 0.0],
+            ],
+        )
+    }
+
+    #[test]
+    fn a_rising_output_leaves_the_load_energy_out() {
+        let logic = logic("gecas16__c2lat_1");
+        let case = latch_case(&logic, true);
+        let measured = measure_case(&logic, &corner(), &case, &pulse_waves(0.0, VDD)).unwrap();
+        assert_eq!(measured.edges.len(), 1);
+        let (output, rising, delay, slew) = measured.edges[0];
+        assert!(output == 0 && rising);
+        assert!(close(delay, 0.2e-9) && close(slew, 0.12e-9), "{delay:e} {slew:e}");
+
+        // 1.8 V x (100 uA + 1 uA) x 0.2 ns less 2 fF x 1.8 V x 1.8 V
+        let expected = 1.8 * 101e-6 * 0.2e-9 - 2e-15 * 1.8 * 1.8;
+        assert!(close(measured.energy, expected), "{:e} against {expected:e}", measured.energy);
+
+        // 10 uA x 0.1 ns into D as it falls
+        assert_eq!(measured.capacitance.len(), 1);
+        let (pin, rising, farads) = measured.capacitance[0];
+        assert!(pin == logic.index("D") && !rising);
+        assert!(close(farads, 1e-15 / 1.8), "{farads:e}");
+    }
+
+    #[test]
+    fn a_falling_output_keeps_all_the_energy() {
+        let logic = logic("gecas16__c2lat_1");
+        let case = latch_case(&logic, false);
+        let measured = measure_case(&logic, &corner(), &case, &pulse_waves(VDD, 0.0)).unwrap();
+        assert!(!measured.edges[0].1);
+        assert!(close(measured.energy, 1.8 * 101e-6 * 0.2e-9), "{:e}", measured.energy);
+        assert!(measured.capacitance[0].1);
+    }
+
+    #[test]
+    fn an_output_that_has_not_settled_fails() {
+        let logic = logic("gecas16__c2lat_1");
+        let case = latch_case(&logic, true);
+        let error = measure_case(&logic, &corner(), &case, &pulse_waves(0.0, 0.989 * VDD)).unwrap_err();
+        assert!(error.to_string().contains("Y has not settled"), "{error}");
+        assert!(measure_case(&logic, &corner(), &case, &pulse_waves(0.0, 0.991 * VDD)).is_ok());
+
+        // Never switches
+        assert!(measure_case(&logic, &corner(), &case, &pulse_waves(0.0, 0.0)).is_err());
+    }
+
+    #[test]
+    fn a_case_without_a_supply_vector_fails() {
+        let logic = logic("gecas16__c2lat_1");
+        let case = latch_case(&logic, true);
+        let rows: [&[f64]; 4] = [&[0.0, 0.0, 0.0, 0.0], &[1.1e-9, 0.0, 0.0, 0.0], &[1.3e-9, VDD, 0.0, 0.0], &[3e-9, VDD, 0.0, 0.0]];
+        let short = waves(&["v(y)", "i(vvpwr)", "i(vd)"], &rows);
+        let error = measure_case(&logic, &corner(), &case, &short).unwrap_err();
+        assert!(error.to_string().contains("no vector i(vvpb)"), "{error}");
+    }
+
+    // Assembly of the Liberty cell
+
+    /// Every table point that a full run gathers for a cell
+    fn gathered_for(logic: &Logic) -> Gathered {
+        let mut gathered = Gathered::default();
+        let families: Vec<Family> = (0..logic.data.len()).map(Family::Data).chain([Family::Clock]).collect();
+        for family in families {
+            for case in delay_cases(logic, family, &[LEAST_HOLD; 5]) {
+                let (before, after) = (logic.outputs_for(&case.before), logic.outputs_for(&case.after));
+                let edges = (0..logic.outputs.len())
+                    .filter(|&o| before[o] != after[o])
+                    .map(|o| (o, after[o], 100e-12 + case.load as f64 * 10e-12, 40e-12))
+                    .collect();
+                gathered.add_case(logic, &case, &Measured { edges, energy: 5e-15, capacitance: Vec::new() });
+            }
+        }
+        for index in 0..logic.inputs.len() {
+            for rising in [true, false] {
+                gathered.capacitance.insert((index, rising), vec![1e-15]);
+            }
+        }
+        for slew in 0..DELAY_SLEWS.len() {
+            gathered.quiet.insert((None, slew), [2e-15, 1e-15]);
+            for p in 0..logic.data.len() {
+                gathered.quiet.insert((Some(p), slew), [2e-15, 1e-15]);
+            }
+        }
+        for p in 0..logic.data.len() {
+            for kind in [Constraint::Setup, Constraint::Hold] {
+                for rising in [true, false] {
+                    gathered.constraints.insert((p, kind, rising), vec![vec![Some(50e-12); 3]; 3]);
+                }
+            }
+        }
+        gathered.leakage = leakage_states(logic).into_iter().map(|(when, _, _)| (when, 20e-12)).collect();
+        gathered
+    }
+
+    #[test]
+    fn a_full_gathering_assembles() {
+        for cell in ["gecas16__c2lat_1", "gecas16__c2nor2_1", "gecas16__c2xor2_1"] {
+            let logic = logic(cell);
+            let assembled = assemble(&logic, &gathered_for(&logic), 10.0, "c2").unwrap();
+            assert_eq!(assembled.name, cell);
+            assert_eq!(assembled.pins.len(), logic.inputs.len() + logic.outputs.len());
+        }
+    }
+
+    type Removal = (&'static str, fn(&mut Gathered));
+
+    #[test]
+    fn a_missing_point_fails_with_the_cell_named() {
+        let logic = logic("gecas16__c2lat_1");
+        let removals: [Removal; 7] = [
+            ("a delay point", |g| g.arcs.values_mut().next().unwrap()[2][3] = None),
+            ("a clock delay point", |g| g.arcs.values_mut().last().unwrap()[4][4] = None),
+            ("an energy point", |g| g.energy.values_mut().last().unwrap()[0][0] = None),
+            ("a constraint point", |g| g.constraints.values_mut().next().unwrap()[1][2] = None),
+            ("a quiet energy", |g| {
+                g.quiet.remove(&(None, 3));
+            }),
+            ("a capacitance", |g| g.capacitance.values_mut().next().unwrap().clear()),
+            ("a leakage state", |g| {
+                g.leakage.pop();
+            }),
+        ];
+        for (what, remove) in removals {
+            let mut gathered = gathered_for(&logic);
+            remove(&mut gathered);
+            let error = assemble(&logic, &gathered, 10.0, "c2lat").err().unwrap_or_else(|| panic!("{what} was not missed"));
+            assert!(error.to_string().contains("gecas16__c2lat_1"), "{what}: {error}");
+        }
+    }
+
+    #[test]
+    #[ignore = "known miss: assemble takes the arcs it finds, so an xor arc whose whole side state is missing is left out without an error"]
+    fn a_missing_xor_side_state_fails() {
+        let logic = logic("gecas16__c2xor2_1");
+        let mut gathered = gathered_for(&logic);
+        gathered.arcs.retain(|(family, _, _, when), _| !(*family == Family::Data(0) && when.as_deref() == Some("B")));
+        assert!(assemble(&logic, &gathered, 10.0, "c2xor").is_err());
+    }
+}
