@@ -437,6 +437,9 @@ impl Search {
     /// where the output ends wrong
     pub fn measure(&self, logic: &Logic, vdd: f64, waves: &Waves, data: f64, from: f64) -> Result<f64> {
         let outcome = self.outcome(logic, vdd, waves, data, from)?;
+        if self.reference.len() != outcome.len() {
+            return Err(Error::new("the search has no reference run"));
+        }
         let mut worst = f64::NEG_INFINITY;
         for (o, value) in outcome.iter().enumerate() {
             let Some(value) = value else {
@@ -481,10 +484,16 @@ impl Search {
     /// passes when its measure is at most zero, and the bracket's pass
     /// is the least gap above which every run passed.
     pub fn update(&mut self, runs: &[(f64, f64)]) -> Result<()> {
+        if let Some((gap, _)) = runs.iter().find(|(gap, measure)| measure.is_nan() || !gap.is_finite()) {
+            return Err(Error::new(format!("the run with the data {:.3} ns from the clock gave no measure", gap * 1e9)));
+        }
         let mut all: Vec<(f64, f64)> = runs.to_vec();
         all.extend(self.fail);
         all.extend(self.pass);
         all.sort_by(|a, b| a.0.total_cmp(&b.0));
+        if all.is_empty() {
+            return Err(Error::new("the search has no runs"));
+        }
         let first_fail_from_top = all.iter().rposition(|(_, m)| *m > 0.0);
         match first_fail_from_top {
             None => {
@@ -552,11 +561,11 @@ pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(
         }
         for ((output, level), volts) in logic.outputs.iter().zip(outputs).zip(&row[supplies.len() + logic.inputs.len()..]) {
             let rail = if *level { corner.vdd } else { 0.0 };
-            if (volts - rail).abs() > 0.1 * corner.vdd && !when.starts_with("C&") {
+            if !volts.is_finite() || (volts - rail).abs() > 0.1 * corner.vdd && !when.starts_with("C&") {
                 return Err(Error::new(format!("{output} sits at {volts:.3} V in state {when}, not at its level")));
             }
         }
-        if !(0.0..1e-3).contains(&watts) {
+        if !(watts > 0.0 && watts < 1e-3) {
             return Err(Error::new(format!("leakage of state {when} is {watts:.3e} W")));
         }
         found.push((when.clone(), watts));
@@ -718,6 +727,21 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
             if *out == o {
                 groups.entry((*family, when.clone())).or_default()[*rising as usize] = Some(grid);
             }
+        }
+        for p in 0..logic.data.len() {
+            let wanted: Vec<Option<String>> = match logic.kind {
+                Kind::Xor => logic.data_vectors().iter().filter(|v| !v[p]).map(|v| Some(logic.when(v, Some(p)))).collect(),
+                _ => vec![None],
+            };
+            for when in wanted {
+                if !groups.contains_key(&(Family::Data(p), when.clone())) {
+                    let side = when.map(|w| format!(" when {w}")).unwrap_or_default();
+                    return Err(Error::new(format!("{name}: no arc from {} to {output}{side} was measured", logic.data[p].pin)));
+                }
+            }
+        }
+        if !groups.contains_key(&(Family::Clock, None)) {
+            return Err(Error::new(format!("{name}: no arc from {} to {output} was measured", logic.clock.pin)));
         }
         for ((family, when), [fall, rise]) in &groups {
             let what = format!("{name} {} to {output}", family_pin(logic, *family));
@@ -947,14 +971,12 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "known miss: an empty round with no bracket panics on an index instead of returning an error"]
     fn an_empty_first_round_fails() {
         let mut search = search(Constraint::Setup);
         assert!(search.update(&[]).is_err());
     }
 
     #[test]
-    #[ignore = "known miss: a NaN measure counts as a pass, and the limit it brackets comes out NaN"]
     fn a_garbled_measure_fails() {
         let mut search = search(Constraint::Setup);
         let runs = [(-0.4e-9, 0.5), (-0.1e-9, f64::NAN), (0.1e-9, -0.1), (2e-9, -0.2)];
@@ -1289,7 +1311,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "known miss: a NaN output level passes the level check, though printed() refuses NaN before it gets here"]
     fn a_garbled_output_level_fails() {
         let mut values = leakage_rows(&latch_states());
         values[7] = f64::NAN;
@@ -1491,7 +1512,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "known miss: assemble takes the arcs it finds, so an xor arc whose whole side state is missing is left out without an error"]
     fn a_missing_xor_side_state_fails() {
         let logic = logic("gecas16__c2xor2_1");
         let mut gathered = gathered_for(&logic);
