@@ -67,6 +67,8 @@ widest: $(GECAS)
 
 check: test views widest liberty models
 	$(TIMED) tests/read_views.sh
+	$(TIMED) $(PYTHON_EXE) tests/liberty_checks.py
+	$(PYTHON_EXE) tests/liberty_checks.py --self-test
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending

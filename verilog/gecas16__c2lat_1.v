@@ -22,5 +22,14 @@ module gecas16__c2lat_1 (
   // Open while C is low
   always @(D or C)
     if (!C) Y = !D;
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.005 pF
+  specify
+    (D => Y) = (0.2747, 0.1165);
+    (C => Y) = (0.2509, 0.1145);
+    (CB => Y) = (0.2509, 0.1145);
+    $setuphold(posedge C, D, 0.2360, -0.0630);
+    $setuphold(negedge CB, D, 0.2360, -0.0630);
+  endspecify
 endmodule
 `endcelldefine

@@ -22,5 +22,14 @@ module gecas16__c2lat_2 (
   // Open while C is low
   always @(D or C)
     if (!C) Y = !D;
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.01 pF
+  specify
+    (D => Y) = (0.2643, 0.1131);
+    (C => Y) = (0.2405, 0.1110);
+    (CB => Y) = (0.2405, 0.1110);
+    $setuphold(posedge C, D, 0.2079, -0.0571);
+    $setuphold(negedge CB, D, 0.2079, -0.0571);
+  endspecify
 endmodule
 `endcelldefine

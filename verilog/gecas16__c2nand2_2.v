@@ -23,5 +23,17 @@ module gecas16__c2nand2_2 (
   // Open while C is low
   always @(A or B or C)
     if (!C) Y = !(A & B);
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.01 pF
+  specify
+    (A => Y) = (0.2889, 0.1457);
+    (B => Y) = (0.2881, 0.1452);
+    (C => Y) = (0.2428, 0.1350);
+    (CB => Y) = (0.2428, 0.1350);
+    $setuphold(posedge C, A, 0.2280, -0.0803);
+    $setuphold(negedge CB, A, 0.2280, -0.0803);
+    $setuphold(posedge C, B, 0.2280, -0.0793);
+    $setuphold(negedge CB, B, 0.2280, -0.0793);
+  endspecify
 endmodule
 `endcelldefine

@@ -23,5 +23,17 @@ module gecas16__c2nor2_1 (
   // Open while C is low
   always @(A or B or C)
     if (!C) Y = !(A | B);
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.005 pF
+  specify
+    (A => Y) = (0.5438, 0.1210);
+    (B => Y) = (0.5574, 0.1235);
+    (C => Y) = (0.4670, 0.1150);
+    (CB => Y) = (0.4670, 0.1150);
+    $setuphold(posedge C, A, 0.3960, -0.0783);
+    $setuphold(negedge CB, A, 0.3960, -0.0783);
+    $setuphold(posedge C, B, 0.4200, -0.0726);
+    $setuphold(negedge CB, B, 0.4200, -0.0726);
+  endspecify
 endmodule
 `endcelldefine

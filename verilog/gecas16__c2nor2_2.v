@@ -23,5 +23,17 @@ module gecas16__c2nor2_2 (
   // Open while C is low
   always @(A or B or C)
     if (!C) Y = !(A | B);
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.01 pF
+  specify
+    (A => Y) = (0.5332, 0.1196);
+    (B => Y) = (0.5316, 0.1192);
+    (C => Y) = (0.4549, 0.1101);
+    (CB => Y) = (0.4549, 0.1101);
+    $setuphold(posedge C, A, 0.3600, -0.0713);
+    $setuphold(negedge CB, A, 0.3600, -0.0713);
+    $setuphold(posedge C, B, 0.3600, -0.0707);
+    $setuphold(negedge CB, B, 0.3600, -0.0707);
+  endspecify
 endmodule
 `endcelldefine

@@ -29,5 +29,29 @@ module gecas16__c2xor2_1 (
       X = A ^ B;
       X_N = !(A ^ B);
     end
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.005 pF
+  specify
+    (A => X) = (0.8012, 0.1940);
+    (A_N => X) = (0.8012, 0.1940);
+    (B => X) = (0.8846, 0.1929);
+    (B_N => X) = (0.8846, 0.1929);
+    (C => X) = (0.8054, 0.1751);
+    (CB => X) = (0.8054, 0.1751);
+    (A => X_N) = (0.8003, 0.1970);
+    (A_N => X_N) = (0.8003, 0.1970);
+    (B => X_N) = (0.8820, 0.1961);
+    (B_N => X_N) = (0.8820, 0.1961);
+    (C => X_N) = (0.8025, 0.1785);
+    (CB => X_N) = (0.8025, 0.1785);
+    $setuphold(posedge C, A, 0.5280, -0.1009);
+    $setuphold(negedge CB, A, 0.5280, -0.1009);
+    $setuphold(posedge C, A_N, 0.5280, -0.1009);
+    $setuphold(negedge CB, A_N, 0.5280, -0.1009);
+    $setuphold(posedge C, B, 0.6240, -0.1032);
+    $setuphold(negedge CB, B, 0.6240, -0.1032);
+    $setuphold(posedge C, B_N, 0.6240, -0.1032);
+    $setuphold(negedge CB, B_N, 0.6240, -0.1032);
+  endspecify
 endmodule
 `endcelldefine

@@ -29,5 +29,29 @@ module gecas16__c2xor2_2 (
       X = A ^ B;
       X_N = !(A ^ B);
     end
+
+  // Delays from gecas16__tt_027C_1v80 at 0.15 ns transition and 0.01 pF
+  specify
+    (A => X) = (0.8264, 0.1914);
+    (A_N => X) = (0.8264, 0.1914);
+    (B => X) = (0.9256, 0.1906);
+    (B_N => X) = (0.9256, 0.1906);
+    (C => X) = (0.8187, 0.1662);
+    (CB => X) = (0.8187, 0.1662);
+    (A => X_N) = (0.8311, 0.1951);
+    (A_N => X_N) = (0.8311, 0.1951);
+    (B => X_N) = (0.9266, 0.1942);
+    (B_N => X_N) = (0.9266, 0.1942);
+    (C => X_N) = (0.8235, 0.1677);
+    (CB => X_N) = (0.8235, 0.1677);
+    $setuphold(posedge C, A, 0.5280, -0.1074);
+    $setuphold(negedge CB, A, 0.5280, -0.1074);
+    $setuphold(posedge C, A_N, 0.5280, -0.1074);
+    $setuphold(negedge CB, A_N, 0.5280, -0.1074);
+    $setuphold(posedge C, B, 0.6720, -0.1068);
+    $setuphold(negedge CB, B, 0.6720, -0.1068);
+    $setuphold(posedge C, B_N, 0.6720, -0.1068);
+    $setuphold(negedge CB, B_N, 0.6720, -0.1068);
+  endspecify
 endmodule
 `endcelldefine
