@@ -86,10 +86,15 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - Characterisation and margins at the first plan's table sizes need
        about 15,000 ngspice runs, over 65 minutes on 2 cores.
      - high
-     - The budget is kept in CPU-minutes for 2 cores, constraint searches
-       take about 6 runs, and characterisation is scheduled per arc.
+     - The budget is kept in CPU-minutes for 2 cores, and characterisation
+       is scheduled per arc family and per constraint table, each in one
+       ngspice session. Each constraint point takes 16 short transients
+       rather than 6 runs, which the measured time allows.
      - The stage times that ``.ci/run`` prints at every landing, recorded in
-       the README's budget table.
+       the README's budget table. With characterisation built, the clean-clone
+       run of commit 8b92c8b used 43.6 CPU-minutes, 25.6 of them
+       characterising both corners, which is about 22 minutes on 2 cores. The
+       margin benches are not built yet.
    * - 8
      - The cheapest feasible ``c2xor2_1`` vector lies 21 to 27 rungs from the
        uniform start, past a 24-step cap, at about 48 minutes a cell on 8

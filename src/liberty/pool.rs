@@ -95,3 +95,37 @@ pub fn run(jobs: &[Job], workers: usize, stage: &str) -> Result<Vec<Output>> {
     }
     Ok(outputs)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(name: &str, deck: &str) -> Job {
+        let folder = std::env::temp_dir().join(format!("gecas-pool-{}-{name}", std::process::id()));
+        let trial = Trial { start: vec![false], steps: Vec::new(), load: 1e-15, from: 0.0, end: 1e-9 };
+        Job {
+            label: format!("gecas16__c2lat_1 {name} at tt_027C_1v80"),
+            folder,
+            deck: deck.to_string(),
+            work: Work::Transient { names: vec!["v(a)".to_string()], trials: vec![trial] },
+        }
+    }
+
+    #[test]
+    fn a_failed_run_is_named_and_gives_nothing() {
+        let broken = job("D arcs", "* broken deck\nxdut a b nosuchcell\n.end\n");
+        let folder = broken.folder.clone();
+        let error = run(&[broken], 1, "test").err().expect("a broken deck fails");
+        assert!(error.to_string().contains("gecas16__c2lat_1 D arcs at tt_027C_1v80"), "{error}");
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn a_run_that_writes_no_waves_fails() {
+        let silent = job("C arcs", "* no waves\nva a 0 1\nra a 0 1k\n.control\ntran 1p 1n\nquit\n.endc\n.end\n");
+        let folder = silent.folder.clone();
+        let error = run(&[silent], 1, "test").err().expect("missing waves fail");
+        assert!(error.to_string().contains("C arcs") && error.to_string().contains("run.0.txt"), "{error}");
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+}

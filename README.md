@@ -101,7 +101,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef`, `build/spice` and `build/verilog`. `make check` runs the unit tests and the writers' readback, rebuilds the views, reads them into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef` and `build/spice`. `make check` runs the unit tests and the writers' readback, rebuilds the views, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), extracts and characterises the clocked cells (`build/lib`) and writes their models (`build/verilog`), reads the views into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, simulates five Liberty figures again, then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -140,11 +140,14 @@ The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w
 | `gecas draw [CELL ...]` | `build/gds/CELL.gds`, `build/mag/CELL.mag`, `build/lef/CELL.lef` |
 | `gecas site` | `build/lef/gecas16.lef` |
 | `gecas schematic [CELL ...]` | `build/spice/CELL.spice` |
+| `gecas liberty [CELL ...]` | `build/lib/gecas16__tt_027C_1v80.lib` and `build/lib/gecas16__ss_125C_1v60.lib`, from ngspice runs on `build/extracted/CELL.spice` |
 | `gecas verilog --liberty FILE [CELL ...]` | `build/verilog/CELL.v`, behavioural models, with a specify block in each clocked cell |
 | `gecas array` | `build/gds/gecas16__array.gds`, every cell in every orientation, for the readback test |
 | `gecas shapes`, `gecas cells`, `gecas uniform` | the drawn rectangles, the cells and their sizes, the uniform-start vectors, on standard output |
 
-Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, `--kit NAME` picks another kit under `$PDK_ROOT`, and `--liberty FILE` names the typical-corner Liberty file that the models take their delays from. `make committed` copies the rebuilt LEF and Verilog over `lef/` and `verilog/`, which sign-off compares with the rebuilt ones.
+Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, `--kit NAME` picks another kit under `$PDK_ROOT`, and `--liberty FILE` names the typical-corner Liberty file that the models take their delays from. `gecas liberty` also takes `--corner NAME` (repeatable, a corner of `--limits FILE`, which is `signoff/gecas.limits.toml` by default), `--extracted DIR` (default `build/extracted`) and `--jobs N` (ngspice sessions at once, by default the machine's cores).
+
+The Makefile runs these in order. `make` draws the views, `make extract` extracts the clocked cells with `signoff extract`, `make liberty` characterises them, and `make models` writes the Verilog models from the typical library. `make committed` copies the rebuilt LEF, Liberty and Verilog over `lef/`, `lib/` and `verilog/`, which sign-off compares with the rebuilt ones (Liberty figures within 1 %).
 
 Every clocked model carries a specify block with the delays of the Liberty file that `--liberty` names, so the Verilog and the Liberty cannot disagree. Each path `(R => O)` takes `cell_rise` and `cell_fall` of the timing groups on O related to R, and where several `when` groups give the same arc, each edge takes the larger value. Each `$setuphold` takes the larger of `rise_constraint` and `fall_constraint` from the setup group and from the hold group of one pin and clock edge, and a setup without its hold stops `gecas`. Every value is read at one point of the table, which must be on its grid because nothing is interpolated:
 
@@ -155,6 +158,64 @@ Every clocked model carries a specify block with the delays of the Liberty file 
 
 A clocked cell without `--liberty`, a cell missing from the file, a missing table, a point off the grid or a file that does not parse stops `gecas` with a message that names the file and the cell or line at fault, and nothing is written. The tap and fill models have no specify block.
 
+## Characterisation
+
+`gecas liberty` characterises the eight clocked cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, `A^B`), Y or X as `IQ` and X_N as `IQN`. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
+
+| Entry | Index | Definition |
+|---|---|---|
+| `cell_rise`, `cell_fall` | input transition 20, 50, 150, 300, 600 ps by load 0.5, 2, 5, 10, 40 fF | from the input's 50 % crossing to the output's last 50 % crossing, at the slowest side state and history allowed |
+| `rise_transition`, `fall_transition` | as the delay | the output's 20 to 80 % time, of the same run |
+| Data arcs | as the delay | `combinational`, with `when` on the other input for the XOR, whose senses differ by side state |
+| Clock arcs | as the delay | `falling_edge` of C, `rising_edge` of CB, opening the cell onto data that moved while it held |
+| `setup_rising` of C, `setup_falling` of CB | clock by data transition 20, 150, 600 ps | least data-to-clock time at which the data-to-output delay has grown by no more than 10 % over its value with the data 2 ns early |
+| `hold_rising` of C, `hold_falling` of CB | as setup | least clock-to-data time at which the held output moves by no more than 10 % of VDD beyond its movement with the data 2 ns late |
+| Pin capacitance | | charge that the pin's source delivers over an edge, over VDD, at a 50 ps edge and 0.5 fF, averaged over switching and quiet edges |
+| Output `internal_power` | as the delay | supply energy of the run less leakage and, on a rising output, the load's CV2, shared between the outputs that switch |
+| Input `internal_power` | input transition | supply energy of an edge that switches no output (the clock closing and reopening, data moving while the cell holds), shared between a pin and its complement |
+| `leakage_power` | three states | power of every source at the DC operating point, with the cell open and A and B low, A high, and both high (the latch open with D low and high, and closed with D low) |
+
+Every input edge is a straight ramp whose 20 to 80 % time is the table's transition, and sign-off simulates it the same way. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with one data move while the cell holds. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
+
+Setup and hold are each found by a bracketed search at the tables' least load, 0.5 fF, in three rounds of short transients in one ngspice session per table: seven gaps from 0.8 ns before to 1.2 ns after the clock, then four inside the bracket, then four more, and the limit interpolated on the measure. Where the side state decides the stored level (the XOR), each side state is searched and the larger limit is kept.
+
+Each ngspice process runs single-threaded in a folder of its own under `build/liberty/CORNER/CELL`, holds one arc family or one constraint table of a cell at one corner, and runs all of its points in one session, so the model load is paid once. The sessions are scheduled longest first over `--jobs` workers. A failed ngspice run, a measure that cannot be taken or a search that brackets no limit stops `gecas` with the cell, the arc and the corner named, and no library is written.
+
+`tests/liberty_checks.py` simulates five figures of `c2lat_1` at `tt_027C_1v80` again with decks of its own (150 ps edges, 5 fF for energy, 0.5 fF for the constraints). It runs in `make check`, and its `--self-test` shows that its comparisons and readers refuse a value just past their bounds and garbled input. Sign-off's arcs check re-simulates every kind of entry but compares energy, leakage and capacitance only within a factor of 1.35 and the constraints only for working at the limit and failing 30 % short of it, so these are the project's tighter checks of its own definitions. In the clean-clone CI run of the commit named under Budgets it gave:
+
+| Figure | Second simulation | Liberty | Bound |
+|---|---|---|---|
+| Y rise energy from D | 8.37 fJ | 8.29 fJ | 10 % |
+| Y fall energy from D | 0.389 fJ | 0.368 fJ | 10 % or 0.1 fJ |
+| Leakage, open with D high | 0.0270 nW | 0.0270 nW | 5 % |
+| Push-out of the D-to-Y delay at the stated setup (D rising, 140.7 ps) | 9.9 % | 10 % | 5 to 15 % |
+| Extra movement of the held Y at the stated hold (D rising, -63.0 ps) | 9.8 % of VDD | 10 % | 5 to 15 % |
+
+The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound.
+
+The table gives the clock-to-output delays at 150 ps edges and the rated load (5 fF at drive 1, 10 fF at drive 2), and the setup and hold of the first data pin at 150 ps edges, each the larger of its rising and falling entries, from the committed `lib/` of the commit named under Budgets, which its CI run rebuilt within sign-off's 1 %.
+
+| Cell | Corner | C to Y rise (ps) | C to Y fall (ps) | Setup (ps) | Hold (ps) | Data pin (fF) | C (fF) |
+|---|---|---|---|---|---|---|---|
+| `c2lat_1` | tt | 251 | 115 | 236 | -63 | 1.78 | 0.90 |
+| `c2lat_2` | tt | 241 | 111 | 208 | -57 | 3.73 | 1.68 |
+| `c2nand2_1` | tt | 265 | 138 | 244 | -79 | 2.09 | 1.07 |
+| `c2nand2_2` | tt | 243 | 135 | 228 | -80 | 4.59 | 1.62 |
+| `c2nor2_1` | tt | 467 | 115 | 396 | -78 | 2.07 | 0.94 |
+| `c2nor2_2` | tt | 455 | 110 | 360 | -71 | 4.74 | 1.57 |
+| `c2xor2_1` | tt | 805 | 175 | 528 | -101 | 2.21 | 0.93 |
+| `c2xor2_2` | tt | 819 | 166 | 528 | -107 | 5.08 | 1.50 |
+| `c2lat_1` | ss | 327 | 175 | 276 | -124 | 1.75 | 0.89 |
+| `c2lat_2` | ss | 312 | 169 | 244 | -118 | 3.68 | 1.67 |
+| `c2nand2_1` | ss | 344 | 228 | 292 | -150 | 2.06 | 1.07 |
+| `c2nand2_2` | ss | 314 | 221 | 268 | -151 | 4.54 | 1.61 |
+| `c2nor2_1` | ss | 751 | 176 | 600 | -138 | 2.04 | 0.93 |
+| `c2nor2_2` | ss | 730 | 167 | 528 | -130 | 4.66 | 1.55 |
+| `c2xor2_1` | ss | 1495 | 354 | 912 | -172 | 2.18 | 0.92 |
+| `c2xor2_2` | ss | 1494 | 335 | 912 | -183 | 5.03 | 1.50 |
+
+For the XOR the output is X and the data pin A. Every cell is still at its uniform start, and the rising outputs of the NOR2 and XOR2 cells are far beyond the specification's 300 and 450 ps at `ss_125C_1v60`. Meeting them is the sizing loop's task, and the `gecas:spec` rows stay open until it lands. A setup that is as long as the rising delay is expected here, because the output node itself stores the value and must have settled before C closes it.
+
 ## Tests
 
 | Test | What it checks |
@@ -162,6 +223,7 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 | `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
+| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, simulated apart from `gecas liberty` (see Characterisation) |
 | `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |
 
@@ -175,7 +237,7 @@ The XOR schematic test writes `gecas16__c2xor2_1.spice` with `gecas schematic` i
 | One cross-coupled gate connection cut in the XOR | `tests/faults/xor_cross_gate_cut.patch` | sign-off's `lvs` check |
 | XOR outputs swapped | `tests/faults/xor_outputs_swapped.patch` | sign-off's `logic` check |
 
-Sign-off's logic check simulates each cell from its Verilog model before any Liberty exists, so the XOR output swap is caught now rather than with characterisation.
+Sign-off's logic check simulates each cell against its Verilog model and its Liberty function, so the XOR output swap and the latch's swapped clocks are caught by that check.
 
 ### Known weaknesses
 
@@ -193,22 +255,28 @@ Two probes are kept as cases with their figures. Neither runs in CI, and both st
 | `c2nor2_2` | `ff_125C_1v95` | 0.301 | 0.195 |
 | `c2nor2_2` | `fs_125C_1v60` | 0.245 | 0.160 |
 
+Two weaknesses of the characterisation are known. Neither fails a check.
+
+- The clock arcs depend on what happened while the cell held. When both inputs of `c2nor2_2` fall while it holds 0 at 0.5 fF, their coupling drives the floating Y to -0.29 V (-0.21 V after one input), and C to Y then rises in 246 ps instead of 233 ps at 300 ps edges. These figures come from a run of `gecas liberty` on commit 55f105a. The tables take the ways with one data move, as sign-off's vectors do, so a cell whose data moved twice while it held can open up to about 6 % later than its table says.
+- Where a cell loses its value before its delay has grown by 10 %, as the NOR2 and XOR2 setups do, the search returns the least passing gap of its last round. Such a limit sits on the search's grid of about 12 ps, so a different host whose ngspice flips one run at that edge could rebuild it a grid step away, past the 1 % that sign-off's rebuilt check allows.
+
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-minutes. The table gives each stage of `make check` as `.ci/run` printed it.
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 26.0 | 66.3 |
-| Unit tests and readback | (in the above) | 14.3 | 25.7 |
-| Draw, schematics, view reading | 3 | 12.1 | 11.8 |
-| Widest fingers and width steps, three sign-off runs | | 50.4 | 138.8 |
-| `signoff run`, whole, with the three faults | 50 | 117.1 | 533.2 |
-| Characterisation, 2 corners | 45 | not built yet | |
+| Install and build | 6 | 31.7 | 92.8 |
+| Unit tests and readback | (in the above) | 22.8 | 52.9 |
+| Draw, schematics, extraction, view reading | 3 | 12.7 | 19.7 |
+| Widest fingers and width steps, three sign-off runs | | 55.5 | 148.2 |
+| Characterisation, 2 corners | 45 | 197.8 | 1535.2 |
+| Second simulation of five Liberty figures | | 49.7 | 49.6 |
+| `signoff run`, whole, with the three faults | 50 | 161.6 | 716.1 |
 | Row netlist test, place and route | 5 | not built yet | |
-| Whole `.ci/run` | 109 | 221.0 | 777.0 |
+| Whole `.ci/run` | 109 | 533.1 | 2615.6 |
 
-The figures come from `.ci/run` on a clean clone of commit 4fb3918, with an empty HOME, on this project's 8-core machine. The whole run used 13.0 CPU-minutes, most of it in sign-off's logic and faults checks and the three `make widest` runs, so on a 2-core machine it needs about 7 minutes. The characterisation and the row, which hold most of the plan, are still to come.
+The figures come from `.ci/run` on a clean clone of commit 8b92c8b, with an empty HOME, on this project's 8-core machine. The whole run used 43.6 CPU-minutes, 25.6 of them in characterisation and 11.9 in sign-off, so on a 2-core machine it needs about 22 minutes. Characterisation ran 412 ngspice sessions on 8 workers. The setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs. The delay tables took 22 %, in 3,800 transients of about 90 ms.
 
 ## Packages
 
