@@ -144,6 +144,17 @@ fn cell(out: &mut String, found: &Cell) {
     let _ = writeln!(out, "    }}");
 }
 
+fn template(out: &mut String, kind: &str, name: &str, axes: &[(&str, &String)]) {
+    let _ = writeln!(out, "    {kind} (\"{name}\") {{");
+    for (k, (variable, _)) in axes.iter().enumerate() {
+        let _ = writeln!(out, "        variable_{} : \"{variable}\";", k + 1);
+    }
+    for (k, (_, index)) in axes.iter().enumerate() {
+        let _ = writeln!(out, "        index_{} (\"{index}\");", k + 1);
+    }
+    let _ = writeln!(out, "    }}");
+}
+
 /// The whole library at one corner
 pub fn library(found: &Library, generator: &str) -> String {
     let corner = &found.corner;
@@ -189,28 +200,16 @@ pub fn library(found: &Library, generator: &str) -> String {
     for (name, volts) in [("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
         let _ = writeln!(out, "    voltage_map (\"{name}\", {volts});");
     }
-    let _ = writeln!(
-        out,
-        "    lu_table_template (\"delay_template\") {{\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}",
-        list(&found.delay_slews, NS, 7),
-        list(&found.delay_loads, PF, 7)
-    );
-    let _ = writeln!(
-        out,
-        "    lu_table_template (\"constraint_template\") {{\n        variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";\n        index_1 (\"{0}\");\n        index_2 (\"{0}\");\n    }}",
-        list(&found.constraint_slews, NS, 7)
-    );
-    let _ = writeln!(
-        out,
-        "    power_lut_template (\"energy_template\") {{\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}",
-        list(&found.delay_slews, NS, 7),
-        list(&found.delay_loads, PF, 7)
-    );
-    let _ = writeln!(
-        out,
-        "    power_lut_template (\"energy_input_template\") {{\n        variable_1 : \"input_transition_time\";\n        index_1 (\"{}\");\n    }}",
-        list(&found.delay_slews, NS, 7)
-    );
+    let slews = list(&found.delay_slews, NS, 7);
+    let loads = list(&found.delay_loads, PF, 7);
+    let constraints = list(&found.constraint_slews, NS, 7);
+    let delay_axes = [("input_net_transition", &slews), ("total_output_net_capacitance", &loads)];
+    template(&mut out, "lu_table_template", "delay_template", &delay_axes);
+    let constraint_axes = [("related_pin_transition", &constraints), ("constrained_pin_transition", &constraints)];
+    template(&mut out, "lu_table_template", "constraint_template", &constraint_axes);
+    let energy_axes = [("input_transition_time", &slews), ("total_output_net_capacitance", &loads)];
+    template(&mut out, "power_lut_template", "energy_template", &energy_axes);
+    template(&mut out, "power_lut_template", "energy_input_template", &energy_axes[..1]);
     for found_cell in &found.cells {
         cell(&mut out, found_cell);
     }

@@ -175,9 +175,9 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 | Input `internal_power` | input transition | supply energy of an edge that switches no output (the clock closing and reopening, data moving while the cell holds), shared between a pin and its complement |
 | `leakage_power` | three states | power of every source at the DC operating point, with the cell open and A and B low, A high, and both high (the latch open with D low and high, and closed with D low) |
 
-Every input edge is a straight ramp whose 20 to 80 % time is the table's transition, and sign-off simulates it the same way. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with one data move while the cell holds. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
+Every input edge is a straight ramp whose 20 to 80 % time is the table's transition, and sign-off simulates it the same way. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with the fewest data moves while the cell holds, one where one suffices. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
 
-Setup and hold are each found by a bracketed search at the tables' least load, 0.5 fF, in three rounds of short transients in one ngspice session per table: seven gaps from 0.8 ns before to 1.2 ns after the clock, then four inside the bracket, then four more, and the limit interpolated on the measure. Where the side state decides the stored level (the XOR), each side state is searched and the larger limit is kept.
+Setup and hold are each found by a bracketed search at the tables' least load, 0.5 fF, in three rounds of short transients in one ngspice session per table: seven gaps between -0.8 and 1.2 ns and a reference at 2 ns, then four inside the bracket, then four more, and the limit interpolated on the measure. Where the side state decides the stored level (the XOR), each side state is searched and the larger limit is kept.
 
 Each ngspice process runs single-threaded in a folder of its own under `build/liberty/CORNER/CELL`, holds one arc family or one constraint table of a cell at one corner, and runs all of its points in one session, so the model load is paid once. The sessions are scheduled longest first over `--jobs` workers. A failed ngspice run, a measure that cannot be taken or a search that brackets no limit stops `gecas` with the cell, the arc and the corner named, and no library is written.
 
