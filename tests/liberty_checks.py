@@ -101,6 +101,24 @@ def stated(library, cell, pin, group, related, table, first, second=None, kind=N
     raise Failure(f"{cell} {pin} has no {group} from {related} with {table}")
 
 
+def load_limits(library):
+    """Each output's max_capacitance against the last load of its delay tables, as (name, limit, last load)."""
+    found = []
+    for cell, body in groups(block(library, r"library\s*\([^)]*\)\s*\{"), "cell"):
+        for pin, text in groups(body, "pin"):
+            if attribute(text, "direction") != "output":
+                continue
+            limit = float(attribute(text, "max_capacitance"))
+            loads = {numbers(block(timing, r"\bcell_rise\s*\(\"[^\"]*\"\)\s*\{"), "index_2")[0][-1]
+                     for _, timing in groups(text, "timing")}
+            if len(loads) != 1:
+                raise Failure(f"{cell} {pin}: its delay tables end at {sorted(loads)} pF")
+            found.append((f"{cell} {pin}", limit, loads.pop()))
+    if not found:
+        raise Failure("no output pin")
+    return found
+
+
 def leakage(library, cell, when):
     body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
     for _, text in groups(body, "leakage_power"):
@@ -239,6 +257,12 @@ def checks(library, netlist, folder):
     head = header(netlist)
     results = []
 
+    # Check that no output is rated past its tables' last load
+    limits = load_limits(library)
+    wrong = [name for name, limit, last in limits if not math.isclose(limit, last, rel_tol=1e-6)]
+    print(f"liberty_checks max_capacitance of {len(limits)} outputs equals their tables' last load: {'ok' if not wrong else 'FAILED ' + ', '.join(wrong)}")
+    results.append(not wrong)
+
     # Internal energy of Y from D, both edges; the rise is large, the fall small
     rise = stated(library, CELL, "Y", "internal_power", "D", "rise_power", SLEW, LOAD)
     fall = stated(library, CELL, "Y", "internal_power", "D", "fall_power", SLEW, LOAD)
@@ -289,6 +313,14 @@ def self_test():
             passed = False
         except Failure as error:
             print(f"self-test {name}: refused ({error})")
+    timing = 'timing () { related_pin : "D"; cell_rise ("t") { index_1 ("0.1"); index_2 ("0.5, 40"); values ("1, 2"); } }'
+    outputs = [f'library ("x") {{ cell ("c") {{ pin ("Y") {{ direction : "output"; max_capacitance : {limit}; {timing} }} }} }}'
+               for limit in (40, 40.0001)]
+    if [math.isclose(limit, last, rel_tol=1e-6) for _, limit, last in (load_limits(text)[0] for text in outputs)] != [True, False]:
+        print("self-test max_capacitance: a limit past the last load NOT refused")
+        passed = False
+    else:
+        print("self-test max_capacitance: a limit past the last load refused")
     if stated(library, "c", "Y", "timing", "D", "cell_rise", 0.2, 0.5) != 2.0:
         print("self-test a grid point: wrong entry")
         passed = False

@@ -191,7 +191,7 @@ Each ngspice process runs single-threaded in a folder of its own under `build/li
 | Push-out of the D-to-Y delay at the stated setup (D rising, 140.7 ps) | 9.9 % | 10 % | 5 to 15 % |
 | Extra movement of the held Y at the stated hold (D rising, -63.0 ps) | 9.8 % of VDD | 10 % | 5 to 15 % |
 
-The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound.
+The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound. Sign-off does not simulate `max_capacitance`, which is 40 fF on every output, the last load of the tables, so that no output is rated past what was characterised. The script checks that equality on every output of the typical library.
 
 The table gives the clock-to-output delays at 150 ps edges and the rated load (5 fF at drive 1, 10 fF at drive 2), and the setup and hold of the first data pin at 150 ps edges, each the larger of its rising and falling entries, from the committed `lib/` of the commit named under Budgets, which its CI run rebuilt within sign-off's 1 %.
 
@@ -223,7 +223,7 @@ For the XOR the output is X and the data pin A. Every cell is still at its unifo
 | `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two met1 tracks, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
-| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, simulated apart from `gecas liberty` (see Characterisation) |
+| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, simulated apart from `gecas liberty` (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load |
 | `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |
 
