@@ -1,6 +1,6 @@
 // Verilog models
 
-use crate::cells::CellSpec;
+use crate::cells::{is_supply, CellSpec};
 use crate::error::{Error, Result};
 use crate::liberty::read::{Liberty, Table};
 
@@ -19,18 +19,16 @@ pub fn write(spec: &CellSpec, liberty: Option<&Liberty>) -> Result<String> {
     let mut out = format!("// {name}, written by gecas verilog\n");
     out.push_str("`timescale 1ns / 1ps\n`celldefine\n");
     out.push_str(&format!("module {name} ("));
-    let mut list: Vec<String> = signals.iter().map(|s| s.to_string()).collect();
     if !supplies.is_empty() {
         out.push_str("\n`ifdef USE_POWER_PINS\n    ");
         out.push_str(&supplies.join(", "));
-        if !list.is_empty() {
+        if !signals.is_empty() {
             out.push(',');
         }
         out.push_str("\n`endif\n    ");
     }
-    out.push_str(&list.join(", "));
+    out.push_str(&signals.join(", "));
     out.push_str("\n);\n");
-    list.clear();
     for s in &signals {
         let direction = if is_output(s) { "output" } else { "input" };
         out.push_str(&format!("  {direction} {s};\n"));
@@ -51,10 +49,6 @@ pub fn write(spec: &CellSpec, liberty: Option<&Liberty>) -> Result<String> {
     }
     out.push_str("endmodule\n`endcelldefine\n");
     Ok(out)
-}
-
-fn is_supply(port: &str) -> bool {
-    matches!(port, "VGND" | "VNB" | "VPB" | "VPWR")
 }
 
 fn is_output(port: &str) -> bool {

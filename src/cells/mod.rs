@@ -36,6 +36,11 @@ impl CellSpec {
     }
 }
 
+/// Whether a port is a supply or body pin rather than a signal
+pub fn is_supply(port: &str) -> bool {
+    matches!(port, "VGND" | "VNB" | "VPB" | "VPWR")
+}
+
 pub fn library() -> Vec<CellSpec> {
     let mut cells = vec![c2lat::spec(1), c2lat::spec(2)];
     cells.extend(c2gate::NAMES.map(c2gate::spec));
@@ -84,7 +89,7 @@ mod tests {
     fn every_port_but_the_supplies_has_a_pin_shape() {
         for spec in library() {
             let cell = drawn(&spec);
-            for port in spec.ports.iter().filter(|p| !matches!(**p, "VGND" | "VNB" | "VPB" | "VPWR")) {
+            for port in spec.ports.iter().filter(|p| !is_supply(p)) {
                 let found = cell.shapes.iter().any(|s| s.layer == Layer::Li1Pin && s.net.as_deref() == Some(port));
                 assert!(found, "{} has no pin shape for {port}", spec.name);
             }

@@ -4,7 +4,8 @@ use std::collections::BTreeMap;
 
 use super::logic::{Kind, Logic};
 use super::model::{Cell, Pin, Power, Sense, Table, Timing, TimingKind};
-use super::spice::{ramp, Corner, Step, Trial};
+use super::spice::{ramp, supply_volts, Corner, Step, Trial};
+use crate::cells::is_supply;
 use super::wave::{output_edge, Waves, THRESHOLDS};
 use crate::error::{Error, Result};
 
@@ -17,7 +18,6 @@ const QUICK: f64 = 50e-12;
 /// Load of the constraint and quiet trials, the tables' least
 const LIGHT: f64 = 0.5e-15;
 const START: f64 = 0.1e-9;
-/// Time between the edges that set up a state
 /// Time between the edges that set up a quiet trial
 const SETTLE_STEP: f64 = 1e-9;
 /// Least time that a held state stands before the clock opens the cell
@@ -139,7 +139,8 @@ pub fn delay_cases(logic: &Logic, family: Family, holds: &[f64; 5]) -> Vec<Case>
                 }
                 Family::Clock => {
                     let hold = holds[j];
-                    let edge = quick(hold);
+                    // Sign-off sets up every state with the quick edge of its own 2 fF load
+                    let edge = quick(holds[1]);
                     for after in &vectors {
                         for before in nearest_ways(logic, after) {
                             let close = START + ramp(edge) / 2.0 + 20e-12;
@@ -378,8 +379,8 @@ pub fn searches(logic: &Logic, pair: usize, kind: Constraint, rising: bool) -> V
 
 impl Search {
     /// A trial with the data edge `gap` before (setup) or after (hold)
-    /// the closing clock edge; returns it with the data and clock times
-    pub fn trial(&self, logic: &Logic, gap: f64) -> (Trial, f64, f64) {
+    /// the closing clock edge; returns it with the data edge's time
+    pub fn trial(&self, logic: &Logic, gap: f64) -> (Trial, f64) {
         let (data_slew, clock_slew) = (CONSTRAINT_SLEWS[self.data_slew], CONSTRAINT_SLEWS[self.clock_slew]);
         let half = ramp(data_slew).max(ramp(clock_slew)) / 2.0;
         let first = START + half + 20e-12 + (-gap).max(0.0);
@@ -397,7 +398,7 @@ impl Search {
             from: data.min(clock) - half - 10e-12,
             end: data.max(clock) + half + settle(LIGHT),
         };
-        (trial, data, clock)
+        (trial, data)
     }
 
     /// Per output: the delay from the data edge (setup), or the largest
@@ -525,25 +526,10 @@ impl Search {
     }
 }
 
-/// Leakage of each state from an operating point: every source's power
-pub fn leakage_names(logic: &Logic, ports: &[&str], states: usize) -> Vec<String> {
-    let mut names = Vec::new();
-    for k in 0..states {
-        for port in ports.iter().filter(|p| matches!(**p, "VGND" | "VNB" | "VPB" | "VPWR")) {
-            names.push(format!("i(v{}_{k})", port.to_lowercase()));
-        }
-        for input in &logic.inputs {
-            names.push(format!("i(v{}_{k})", input.to_lowercase()));
-        }
-        for output in &logic.outputs {
-            names.push(format!("v({}_{k})", output.to_lowercase()));
-        }
-    }
-    names
-}
-
+/// Leakage of each state from the values that the operating-point deck
+/// prints: every source's power
 pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(String, Vec<bool>, Vec<bool>)], values: &[f64]) -> Result<Vec<(String, f64)>> {
-    let supplies: Vec<&str> = ports.iter().copied().filter(|p| matches!(*p, "VGND" | "VNB" | "VPB" | "VPWR")).collect();
+    let supplies: Vec<&str> = ports.iter().copied().filter(|p| is_supply(p)).collect();
     let per_state = supplies.len() + logic.inputs.len() + logic.outputs.len();
     if values.len() != per_state * states.len() {
         return Err(Error::new(format!("{} operating-point values for {} states", values.len(), states.len())));
@@ -553,8 +539,7 @@ pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(
         let row = &values[k * per_state..(k + 1) * per_state];
         let mut watts = 0.0;
         for (supply, amperes) in supplies.iter().zip(row) {
-            let volts = if matches!(*supply, "VPB" | "VPWR") { corner.vdd } else { 0.0 };
-            watts -= volts * amperes;
+            watts -= supply_volts(supply, corner.vdd) * amperes;
         }
         for (level, amperes) in inputs.iter().zip(&row[supplies.len()..]) {
             watts -= if *level { corner.vdd } else { 0.0 } * amperes;
@@ -578,8 +563,6 @@ pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(
 pub struct Gathered {
     /// (family, output, rising, when) -> grid of (delay, slew, energy)
     pub arcs: BTreeMap<(Family, usize, bool, Option<String>), Vec<Vec<Option<(f64, f64, f64)>>>>,
-    /// (family, output, rising) -> grid of (delay, energy) for the power tables
-    pub energy: BTreeMap<(Family, usize, bool), Vec<Vec<Option<(f64, f64)>>>>,
     /// (input, rising) -> capacitances seen
     pub capacitance: BTreeMap<(usize, bool), Vec<f64>>,
     /// (pair or clock, slew) -> quiet energies of the true pin's rise and fall
@@ -604,11 +587,6 @@ impl Gathered {
             let slot = &mut grid[case.slew][case.load];
             if slot.is_none_or(|(old, _, _)| delay > old) {
                 *slot = Some((delay, slew, measured.energy));
-            }
-            let grid = self.energy.entry((case.family, o, rising)).or_insert_with(|| empty(5, 5));
-            let slot = &mut grid[case.slew][case.load];
-            if slot.is_none_or(|(old, _)| delay > old) {
-                *slot = Some((delay, measured.energy));
             }
         }
         if DELAY_SLEWS[case.slew] == QUICK && case.load == 0 {
@@ -685,7 +663,7 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
         }
         let mut timing = Vec::new();
         if let Some(p) = pair {
-            for (kind, constraint) in [(Constraint::Setup, true), (Constraint::Hold, false)] {
+            for kind in [Constraint::Setup, Constraint::Hold] {
                 let table = |rising: bool| -> Result<Table> {
                     let grid = gathered
                         .constraints
@@ -698,7 +676,10 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
                     })
                 };
                 for (related, rising) in [(logic.clock.pin, true), (logic.clock.complement.expect("the clock has its complement"), false)] {
-                    let timing_kind = if constraint { TimingKind::Setup { rising } } else { TimingKind::Hold { rising } };
+                    let timing_kind = match kind {
+                        Constraint::Setup => TimingKind::Setup { rising },
+                        Constraint::Hold => TimingKind::Hold { rising },
+                    };
                     let mut arc = Timing::new(related, timing_kind, None);
                     arc.rise_constraint = Some(table(true)?);
                     arc.fall_constraint = Some(table(false)?);
@@ -786,9 +767,22 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
         let families: Vec<Family> = logic.data.iter().enumerate().map(|(p, _)| Family::Data(p)).chain([Family::Clock]).collect();
         for family in families {
             let what = format!("{name} energy of {output} from {}", family_pin(logic, family));
+
+            // Take the energy of the slowest side state, over every when
             let grid = |rising: bool| -> Result<Table> {
-                let found = gathered.energy.get(&(family, o, rising)).ok_or_else(|| Error::new(format!("{what}: not measured")))?;
-                Ok(delay_table(full(found, &what)?.into_iter().map(|row| row.into_iter().map(|v| v.1).collect()).collect()))
+                let mut found: Vec<Vec<Option<(f64, f64, f64)>>> = empty(5, 5);
+                for ((_, _, _, _), grid) in gathered.arcs.iter().filter(|((f, out, r, _), _)| (*f, *out, *r) == (family, o, rising)) {
+                    for (slots, row) in found.iter_mut().zip(grid) {
+                        for (slot, value) in slots.iter_mut().zip(row) {
+                            if let Some(value) = value {
+                                if slot.is_none_or(|old| value.0 > old.0) {
+                                    *slot = Some(*value);
+                                }
+                            }
+                        }
+                    }
+                }
+                Ok(delay_table(full(&found, &what)?.into_iter().map(|row| row.into_iter().map(|v| v.2).collect()).collect()))
             };
             power.push(Power { related: Some(family_pin(logic, family).to_string()), rise: grid(true)?, fall: grid(false)? });
         }
@@ -1131,7 +1125,6 @@ mod tests {
                 gathered.add_case(&logic, case, measured);
             }
             assert_eq!(gathered.arcs[&(Family::Clock, 0, true, None)][1][2], Some((120e-12, 20e-12, 7e-15)));
-            assert_eq!(gathered.energy[&(Family::Clock, 0, true)][1][2], Some((120e-12, 7e-15)));
             assert_eq!(gathered.arcs[&(Family::Clock, 0, true, None)][2][1], None);
         }
     }
@@ -1485,15 +1478,29 @@ mod tests {
         }
     }
 
+    #[test]
+    fn output_energy_is_that_of_the_slower_side_state_in_either_order() {
+        let logic = logic("gecas16__c2xor2_1");
+        let key = |when: &str| (Family::Data(0), 0, true, Some(when.to_string()));
+        for (slow, fast) in [("B", "!B"), ("!B", "B")] {
+            let mut gathered = gathered_for(&logic);
+            gathered.arcs.get_mut(&key(slow)).unwrap()[0][0] = Some((300e-12, 50e-12, 9e-15));
+            gathered.arcs.get_mut(&key(fast)).unwrap()[0][0] = Some((200e-12, 50e-12, 4e-15));
+            let assembled = assemble(&logic, &gathered, 10.0, "c2xor2").unwrap();
+            let power = &assembled.pins.iter().find(|p| p.name == "X").unwrap().power;
+            let from_a = power.iter().find(|p| p.related.as_deref() == Some("A")).unwrap();
+            assert_eq!(from_a.rise.values[0][0], 9e-15, "{slow} is the slower side state");
+        }
+    }
+
     type Removal = (&'static str, fn(&mut Gathered));
 
     #[test]
     fn a_missing_point_fails_with_the_cell_named() {
         let logic = logic("gecas16__c2lat_1");
-        let removals: [Removal; 7] = [
+        let removals: [Removal; 6] = [
             ("a delay point", |g| g.arcs.values_mut().next().unwrap()[2][3] = None),
             ("a clock delay point", |g| g.arcs.values_mut().last().unwrap()[4][4] = None),
-            ("an energy point", |g| g.energy.values_mut().last().unwrap()[0][0] = None),
             ("a constraint point", |g| g.constraints.values_mut().next().unwrap()[1][2] = None),
             ("a quiet energy", |g| {
                 g.quiet.remove(&(None, 3));

@@ -1,6 +1,6 @@
 // Cell behaviour for characterisation
 
-use crate::cells::CellSpec;
+use crate::cells::{is_supply, CellSpec};
 use crate::error::{Error, Result};
 
 /// A clocked cell as the characteriser sees it: inputs that move in
@@ -49,12 +49,11 @@ impl Logic {
         } else {
             return Err(Error::new(format!("{name}: not a clocked cell, so it has no Liberty arcs")));
         };
-        let signal = |port: &&str| !matches!(*port, "VGND" | "VNB" | "VPB" | "VPWR");
         let outputs: Vec<&'static str> = match kind {
             Kind::Xor => vec!["X", "X_N"],
             _ => vec!["Y"],
         };
-        let inputs: Vec<&'static str> = spec.ports.iter().copied().filter(signal).filter(|p| !outputs.contains(p)).collect();
+        let inputs: Vec<&'static str> = spec.ports.iter().copied().filter(|p| !is_supply(p)).filter(|p| !outputs.contains(p)).collect();
         let data = match kind {
             Kind::Inverter => vec![Pair { pin: "D", complement: None }],
             Kind::Nand | Kind::Nor => {

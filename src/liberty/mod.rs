@@ -141,12 +141,8 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
         let circuit = unit.circuit();
         let levels: Vec<(Vec<bool>, Vec<bool>)> = states.iter().map(|(_, i, o)| (i.clone(), o.clone())).collect();
         let label = unit.label("leakage");
-        jobs.push(Job {
-            deck: circuit.operating_deck(&format!("gecas liberty: {label}"), &levels),
-            label,
-            folder: unit.folder.join("leakage"),
-            work: Work::Operating { names: characterise::leakage_names(logic, &unit.subject.ports, states.len()) },
-        });
+        let (deck, names) = circuit.operating_deck(&format!("gecas liberty: {label}"), &levels);
+        jobs.push(Job { deck, label, folder: unit.folder.join("leakage"), work: Work::Operating { names } });
         tasks.push(Task::Leakage { at, states });
         for p in 0..logic.data.len() {
             for kind in [Constraint::Setup, Constraint::Hold] {
@@ -166,7 +162,7 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
             let mut runs = Vec::new();
             for (k, search) in found.iter().enumerate() {
                 for gap in search.gaps(round) {
-                    let (trial, data, _) = search.trial(logic, gap);
+                    let (trial, data) = search.trial(logic, gap);
                     runs.push((k, gap, data, trial.from));
                     trials.push(trial);
                 }

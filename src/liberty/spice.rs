@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use super::wave::Waves;
+use crate::cells::is_supply;
 use crate::error::{Error, Result};
 
 /// A process, supply and temperature, as the specification's limits name it
@@ -120,11 +121,8 @@ pub fn node(port: &str) -> String {
     port.to_lowercase()
 }
 
-fn is_supply(port: &str) -> bool {
-    matches!(port, "VGND" | "VNB" | "VPB" | "VPWR")
-}
-
-fn supply_volts(port: &str, vdd: f64) -> f64 {
+/// A supply's level: VDD on the power and nwell pins, else ground
+pub fn supply_volts(port: &str, vdd: f64) -> f64 {
     if matches!(port, "VPB" | "VPWR") {
         vdd
     } else {
@@ -220,8 +218,10 @@ impl Circuit<'_> {
     }
 
     /// A deck that finds the operating point of each state, one copy of
-    /// the cell for each, with the outputs started at the levels given
-    pub fn operating_deck(&self, title: &str, states: &[(Vec<bool>, Vec<bool>)]) -> String {
+    /// the cell for each, with the outputs started at the levels given.
+    /// It prints each state's supply and input currents, then its
+    /// output levels, under the names returned with it.
+    pub fn operating_deck(&self, title: &str, states: &[(Vec<bool>, Vec<bool>)]) -> (String, Vec<String>) {
         let vdd = self.corner.vdd;
         let volts = |high: bool| if high { vdd } else { 0.0 };
         let mut deck = self.head(title);
@@ -243,11 +243,11 @@ impl Circuit<'_> {
             }
         }
         let _ = writeln!(deck, "{OPTIONS}\n.control\nop");
-        for name in prints {
+        for name in &prints {
             let _ = writeln!(deck, "print {name}");
         }
         deck.push_str("quit\n.endc\n.end\n");
-        deck
+        (deck, prints)
     }
 }
 
