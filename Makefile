@@ -16,7 +16,7 @@ TYPICAL := $(BUILD)/lib/gecas16__tt_027C_1v80.lib
 # ngspice sessions at once; one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all views extract liberty models committed test widest check clean
+.PHONY: all views extract liberty models committed test widest row4 check clean
 
 all: views
 
@@ -64,6 +64,20 @@ widest: $(GECAS)
 	    $(TIMED) $(SIGNOFF) run signoff/gecas.toml -D views=build/$$case --only drc,lvs,abutment,lef \
 	        --out build/signoff/$$case || exit 1; \
 	done
+
+# Place and route the row4 block, then merge its GDS
+ROW4_NETLIST ?= flow/row4/row4.v
+ROW4_UTILISATION ?= 50
+TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+
+row4: views
+	rm -f $(BUILD)/row4/row4.odb $(BUILD)/row4/row4.def $(BUILD)/row4/row4.gds
+	flow/row4/views.sh $(ROW4_NETLIST) $(BUILD) $(TECH_LEF)
+	mkdir -p $(BUILD)/row4
+	ROW4_NETLIST=$(ROW4_NETLIST) ROW4_LEF=$(BUILD)/lef ROW4_OUT=$(BUILD)/row4 ROW4_UTILISATION=$(ROW4_UTILISATION) \
+	    $(TIMED) openroad -no_init -exit -log $(BUILD)/row4/pnr.log flow/row4/pnr.tcl
+	$(TIMED) $(PYTHON_EXE) flow/row4/gds.py --def $(BUILD)/row4/row4.def --tech-lef $(TECH_LEF) \
+	    --lef $(BUILD)/lef --gds $(BUILD)/gds --map flow/row4/sky130.map --out $(BUILD)/row4/row4.gds
 
 check: test views widest liberty models
 	$(TIMED) tests/read_views.sh

@@ -1,0 +1,3 @@
+# Global placement
+
+global_placement -density 0.6

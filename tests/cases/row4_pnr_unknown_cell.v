@@ -1,0 +1,12 @@
+// Row netlist that names a cell no library holds, for tests/row4/pnr_errors.sh
+
+module row4 (CK, CK_N, x, y0, y);
+  input CK, CK_N;
+  input [3:0] x;
+  input y0;
+  output y;
+  wire n;
+
+  gecas16__c2nand2_1 u_pp (.A(x[0]), .B(y0), .C(CK), .CB(CK_N), .Y(n));
+  row4_unknown_cell u_odd (.A(n), .Y(y));
+endmodule
