@@ -16,7 +16,7 @@ TYPICAL := $(BUILD)/lib/gecas16__tt_027C_1v80.lib
 # ngspice sessions at once; one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all views extract liberty models committed test widest row4 check clean
+.PHONY: all views extract liberty models committed test widest row4 row4-sim check clean
 
 all: views
 
@@ -79,8 +79,13 @@ row4: views
 	$(TIMED) $(PYTHON_EXE) flow/row4/gds.py --def $(BUILD)/row4/row4.def --tech-lef $(TECH_LEF) \
 	    --lef $(BUILD)/lef --gds $(BUILD)/gds --map flow/row4/sky130.map --out $(BUILD)/row4/row4.gds
 
-check: test views widest liberty models
+# Row4 netlist against the cells' models
+row4-sim:
+	$(TIMED) env PYTHON_EXE=$(PYTHON_EXE) tests/row4/run.sh
+
+check: test views widest liberty models row4 row4-sim
 	$(TIMED) tests/read_views.sh
+	$(TIMED) tests/row4/pnr_errors.sh
 	$(TIMED) $(PYTHON_EXE) tests/liberty_checks.py
 	$(PYTHON_EXE) tests/liberty_checks.py --self-test
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
