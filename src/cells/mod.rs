@@ -6,6 +6,7 @@ pub mod c2lat;
 pub mod c2xor;
 pub mod devices;
 pub mod fill;
+pub mod support;
 pub mod tap;
 
 use crate::error::{Error, Result};
@@ -46,6 +47,7 @@ pub fn library() -> Vec<CellSpec> {
     let mut cells = vec![c2lat::spec(1), c2lat::spec(2)];
     cells.extend(c2gate::NAMES.map(c2gate::spec));
     cells.extend(c2xor::NAMES.map(c2xor::spec));
+    cells.extend(support::NAMES.map(support::spec));
     cells.push(tap::spec());
     for sites in fill::SIZES {
         cells.push(fill::spec(sites));
