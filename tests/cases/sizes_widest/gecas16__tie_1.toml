@@ -1,0 +1,7 @@
+# gecas16__tie_1 at the widest fingers that its footprint holds, standard pull-up
+[pull_p]
+width = 1.96
+flavour = "standard"
+
+[pull_n]
+width = 1.325
