@@ -17,9 +17,9 @@ commands:
   draw        write build/gds, build/mag and build/lef views of each cell
   schematic   write build/spice/CELL.spice from cells/CELL.sp.in and the width vector
   verilog     write build/verilog/CELL.v behavioural models, with specify
-              blocks for the clocked cells from the --liberty file
-  liberty     characterise the clocked cells on their extracted netlists and
-              write build/lib/gecas16__CORNER.lib for each corner
+              blocks for the clocked and static cells from the --liberty file
+  liberty     characterise the clocked and static cells on their extracted
+              netlists and write build/lib/gecas16__CORNER.lib for each corner
   site        write build/lef/gecas16.lef
   uniform     print the uniform-start width vector of each cell
   cells       list the library's cells with their size
@@ -192,7 +192,8 @@ fn verilog(options: &Options) -> Result<()> {
     Ok(())
 }
 
-/// Characterises the clocked cells and writes one library per corner
+/// Characterises the clocked and static cells and writes one library per
+/// corner. Unless cells are named, the tap and fill cells are left out.
 fn liberty(options: &Options) -> Result<()> {
     let names = if options.corners.is_empty() {
         vec!["tt_027C_1v80".to_string(), "ss_125C_1v60".to_string()]
@@ -205,7 +206,7 @@ fn liberty(options: &Options) -> Result<()> {
         return Err(Error::new(format!("kit {} not found under PDK_ROOT", options.kit)));
     }
     let mut subjects = Vec::new();
-    for spec in selected(options)?.into_iter().filter(|s| options.cells.len() > 0 || s.name.contains("__c2")) {
+    for spec in selected(options)?.into_iter().filter(|s| !options.cells.is_empty() || liberty::logic::kind_of(s.name).is_some()) {
         let logic = liberty::logic::Logic::of(&spec)?;
         let cell = drawn(&spec, options)?;
         let netlist = options.extracted.join(format!("{}.spice", spec.name));

@@ -2,6 +2,7 @@
 
 use crate::cells::{is_supply, CellSpec};
 use crate::error::{Error, Result};
+use crate::liberty::logic::{self, Kind};
 use crate::liberty::read::{Liberty, Table};
 
 /// Input transition of every delay and constraint in a specify block, in ns
@@ -11,7 +12,8 @@ const TRANSITION: f64 = 0.15;
 const ON_GRID: f64 = 1e-9;
 
 /// A behavioural model. C2MOS cells are latches that are open while C is
-/// low, and they take a specify block from the typical-corner Liberty file.
+/// low, and static cells are continuous assignments. Both take a specify
+/// block from the typical-corner Liberty file, except the tie.
 pub fn write(spec: &CellSpec, liberty: Option<&Liberty>) -> Result<String> {
     let name = spec.name;
     let signals: Vec<&str> = spec.ports.iter().copied().filter(|p| !is_supply(p)).collect();
@@ -41,9 +43,9 @@ pub fn write(spec: &CellSpec, liberty: Option<&Liberty>) -> Result<String> {
         out.push_str("`endif\n");
     }
     out.push_str(&body(name));
-    if clocked(name) {
+    if timed(name) {
         let liberty = liberty.ok_or_else(|| {
-            Error::new(format!("{name}: a clocked cell takes its specify block from a Liberty file, given with --liberty"))
+            Error::new(format!("{name}: a clocked or static logic cell takes its specify block from a Liberty file, given with --liberty"))
         })?;
         out.push_str(&specify(spec, liberty)?);
     }
@@ -72,22 +74,29 @@ fn body(name: &str) -> String {
         return "  reg X, X_N;\n\n  // Open while C is low\n  always @(A or B or C)\n    if (!C) begin\n      X = A ^ B;\n      X_N = !(A ^ B);\n    end\n"
             .to_string();
     }
-    String::new()
-}
-
-fn clocked(name: &str) -> bool {
-    name.contains("__c2")
-}
-
-/// The load at which each drive strength is rated, in pF
-fn rated_load(name: &str) -> Result<f64> {
-    if name.ends_with("_1") {
-        Ok(0.005)
-    } else if name.ends_with("_2") {
-        Ok(0.01)
-    } else {
-        Err(Error::new(format!("{name}: no rated load, because the name ends in neither _1 nor _2")))
+    match logic::kind_of(name) {
+        Some((Kind::Inverter, false)) => "  assign Y = !A;\n".to_string(),
+        Some((Kind::Buffer, false)) => "  assign X = A;\n".to_string(),
+        Some((Kind::Tie, false)) => "  assign HI = 1'b1;\n  assign LO = 1'b0;\n".to_string(),
+        _ => String::new(),
     }
+}
+
+/// Whether the cell's Liberty holds delay arcs: every clocked and static
+/// logic cell but the tie
+fn timed(name: &str) -> bool {
+    logic::kind_of(name).is_some_and(|(kind, _)| kind != Kind::Tie)
+}
+
+/// Rated load per unit of drive, in pF
+const RATED_LOAD: f64 = 0.005;
+
+/// The load at which a cell is rated, 5 fF per unit of drive, in pF. It
+/// is a point of every table: the third load of a static cell's axis,
+/// the third or fourth of the clocked cells' base axis.
+fn rated_load(name: &str) -> Result<f64> {
+    let drive = logic::drive(name).map_err(|e| Error::new(format!("{e}, so it has no rated load")))?;
+    Ok(f64::from(drive) * RATED_LOAD)
 }
 
 /// The table's entry at one point of its grid. Values between grid points
@@ -242,7 +251,7 @@ mod tests {
     use super::*;
     use crate::cells::{self, find};
     use crate::liberty::logic::Logic;
-    use crate::liberty::model::{Cell, Library, Pin, Sense, Table as ModelTable, Timing, TimingKind};
+    use crate::liberty::model::{Cell, Latch, Library, Pin, Sense, Table as ModelTable, Timing, TimingKind};
     use crate::liberty::spice::Corner;
 
     const FIXTURE: &str = "tests/cases/liberty/specify.lib";
@@ -399,8 +408,16 @@ mod tests {
     }
 
     /// Every clocked cell with an arc from C and from each data pin to each
-    /// output, and a setup and hold of each data pin, as the writer gives them
+    /// output, and a setup and hold of each data pin, and every static cell
+    /// with an arc from A on loads scaled by its drive, as the writer gives
+    /// them
     fn whole_library() -> Liberty {
+        whole_library_with(|_, loads| loads.to_vec())
+    }
+
+    /// The whole library, with each static cell's loads given by `scaled`
+    /// from its drive and the base loads
+    fn whole_library_with(scaled: impl Fn(u32, &[f64]) -> Vec<f64>) -> Liberty {
         let slews = vec![0.02e-9, 0.15e-9, 0.5e-9];
         let loads = vec![0.001e-12, 0.005e-12, 0.01e-12, 0.02e-12];
         let grid = |first: &[f64], second: &[f64], base: f64| ModelTable {
@@ -408,12 +425,13 @@ mod tests {
             index_2: second.to_vec(),
             values: (0..first.len()).map(|i| (0..second.len()).map(|j| base + (i * 10 + j) as f64 * 1e-12).collect()).collect(),
         };
-        let delay = |related: &str, kind: TimingKind, base: f64| {
+        let delay_on = |loads: &[f64], related: &str, kind: TimingKind, base: f64| {
             let mut arc = Timing::new(related, kind, None);
-            arc.cell_rise = Some(grid(&slews, &loads, base));
-            arc.cell_fall = Some(grid(&slews, &loads, base + 5e-12));
+            arc.cell_rise = Some(grid(&slews, loads, base));
+            arc.cell_fall = Some(grid(&slews, loads, base + 5e-12));
             arc
         };
+        let delay = |related: &str, kind: TimingKind, base: f64| delay_on(&loads, related, kind, base);
         let constraint = |kind: TimingKind, base: f64| {
             let mut arc = Timing::new("C", kind, None);
             arc.rise_constraint = Some(grid(&slews, &slews, base));
@@ -432,8 +450,27 @@ mod tests {
             power: Vec::new(),
         };
         let mut cells = Vec::new();
-        for spec in cells::library().iter().filter(|s| clocked(s.name)) {
+        for spec in cells::library().iter().filter(|s| logic::kind_of(s.name).is_some()) {
             let logic = Logic::of(spec).unwrap();
+            if !logic.clocked() {
+                let drive = f64::from(logic.drive);
+                let own: Vec<f64> = scaled(logic.drive, &loads).iter().map(|load| load * drive).collect();
+                let mut pins: Vec<Pin> = logic.inputs.iter().map(|input| pin(input, false, Vec::new())).collect();
+                for (output, function) in logic.outputs.iter().zip(&logic.functions) {
+                    let sense = if logic.kind == Kind::Buffer { Sense::Positive } else { Sense::Negative };
+                    let timing = logic.data.iter().map(|d| delay_on(&own, d.pin, TimingKind::Combinational(sense), 90e-12)).collect();
+                    pins.push(Pin { function: Some(function.to_string()), ..pin(output, true, timing) });
+                }
+                cells.push(Cell {
+                    name: spec.name.to_string(),
+                    footprint: spec.name.to_string(),
+                    area: 7.5,
+                    leakage: vec![("A".to_string(), 1e-11)],
+                    latch: None,
+                    pins,
+                });
+                continue;
+            }
             let data: Vec<&str> = logic.data.iter().map(|pair| pair.pin).collect();
             let mut pins = Vec::new();
             for input in &logic.inputs {
@@ -454,8 +491,7 @@ mod tests {
                 footprint: spec.name.to_string(),
                 area: 10.0,
                 leakage: vec![("C".to_string(), 1e-11)],
-                enable: "!C".to_string(),
-                data_in: logic.data_in.to_string(),
+                latch: Some(Latch { enable: "!C".to_string(), data_in: logic.data_in.unwrap().to_string() }),
                 pins,
             });
         }
@@ -472,12 +508,20 @@ mod tests {
     }
 
     #[test]
-    fn every_clocked_cell_gets_a_specify_block() {
+    fn every_clocked_and_static_cell_gets_a_specify_block() {
         let liberty = whole_library();
         for spec in cells::library() {
             let text = write(&spec, Some(&liberty)).unwrap();
             let lines = specify_lines(&text);
-            if clocked(spec.name) {
+            let clocked = logic::kind_of(spec.name).is_some_and(|(_, clocked)| clocked);
+            if timed(spec.name) && !clocked {
+                // The rated load is the second load of the test's axis
+                let logic = Logic::of(&spec).unwrap();
+                let load = 0.005 * f64::from(logic.drive);
+                println!("{}: {lines:?} at {load} pF", spec.name);
+                assert!(text.contains(&format!("at 0.15 ns transition and {load} pF\n")), "{text}");
+                assert_eq!(lines, [format!("(A => {}) = (0.1010, 0.1060);", logic.outputs[0])], "{text}");
+            } else if clocked {
                 let logic = Logic::of(&spec).unwrap();
                 let data = logic.data.len();
                 let paths = lines.iter().filter(|line| line.contains(" => ")).count();
@@ -501,14 +545,72 @@ mod tests {
     }
 
     #[test]
+    fn static_models_are_continuous_assignments() {
+        let liberty = whole_library();
+        let bodies = [
+            ("gecas16__inv_1", "  assign Y = !A;\n"),
+            ("gecas16__clkinv_16", "  assign Y = !A;\n"),
+            ("gecas16__buf_8", "  assign X = A;\n"),
+            ("gecas16__tie_1", "  assign HI = 1'b1;\n  assign LO = 1'b0;\n"),
+        ];
+        for (name, body) in bodies {
+            let text = write(&find(name).unwrap(), Some(&liberty)).unwrap();
+            println!("{text}");
+            assert!(text.contains(&format!("`endif\n{body}")), "{text}");
+            assert!(!text.contains("reg ") && !text.contains("always"), "{text}");
+        }
+
+        // The tie has no delay, so it needs no Liberty file
+        let tie = write(&find("gecas16__tie_1").unwrap(), None).unwrap();
+        assert!(tie.contains("  output HI;\n  output LO;\n") && !tie.contains("specify"), "{tie}");
+        assert!(tie.starts_with("// gecas16__tie_1, written by gecas verilog\n`timescale 1ns / 1ps\n`celldefine\nmodule gecas16__tie_1 (\n`ifdef USE_POWER_PINS\n    VGND, VNB, VPB, VPWR,\n`endif\n    HI, LO\n);\n"), "{tie}");
+        let message = write(&find("gecas16__inv_4").unwrap(), None).unwrap_err().to_string();
+        assert!(message.contains("gecas16__inv_4") && message.contains("--liberty"), "{message}");
+    }
+
+    #[test]
+    fn a_static_cell_is_read_at_five_femtofarads_per_drive() {
+        // clkinv_16 at 80 fF, on an axis that holds it
+        let text = write(&find("gecas16__clkinv_16").unwrap(), Some(&whole_library())).unwrap();
+        assert!(text.contains("at 0.15 ns transition and 0.08 pF\n"), "{text}");
+
+        // Axes written 0.1 fF off 80 fF either way, and one that rounds to it
+        for (shift, refused) in [(1.0000013, true), (0.9999987, true), (1.0000004, false)] {
+            let liberty = whole_library_with(|drive, loads| loads.iter().map(|load| if drive == 16 { load * shift } else { *load }).collect());
+            let written = write(&find("gecas16__clkinv_16").unwrap(), Some(&liberty));
+            match written {
+                Err(error) => {
+                    println!("refused: {error}");
+                    assert!(refused && error.to_string().contains("0.08 is not a point of index_2"), "{error}");
+                }
+                Ok(text) => assert!(!refused, "an axis scaled by {shift} was taken:\n{text}"),
+            }
+        }
+
+        // A name without a drive has no rated load
+        let message = rated_load("gecas16__inv_x").unwrap_err().to_string();
+        assert!(message.contains("gecas16__inv_x") && message.contains("no rated load"), "{message}");
+        assert_eq!(rated_load("gecas16__c2xor2_2").unwrap(), 0.01);
+        assert_eq!(rated_load("gecas16__buf_8").unwrap(), 0.04);
+    }
+
+    #[test]
     fn the_behaviour_is_that_of_the_committed_models() {
         let liberty = whole_library();
+        let mut misses = Vec::new();
         for spec in cells::library() {
             let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("verilog").join(format!("{}.v", spec.name));
-            let committed = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
             let written = write(&spec, Some(&liberty)).unwrap();
-            println!("{}: behaviour against {}", spec.name, path.display());
-            assert_eq!(behaviour(&written), behaviour(&committed), "{}", spec.name);
+            let verdict = match std::fs::read_to_string(&path) {
+                Ok(committed) if behaviour(&written) == behaviour(&committed) => "same",
+                Ok(_) => "differs",
+                Err(_) => "not committed",
+            };
+            println!("{}: behaviour against {}: {verdict}", spec.name, path.display());
+            if verdict != "same" {
+                misses.push(format!("{} {verdict}", spec.name));
+            }
         }
+        assert!(misses.is_empty(), "{}", misses.join(", "));
     }
 }

@@ -27,6 +27,23 @@ SLOW_MODEL, SLOW_TEMP, SLOW_VDD = "ss", 125, 1.6
 ARC_SLEW = 0.05
 ARC_LOAD = 0.005
 
+# Static cells: the inverter's input against the gate capacitance of its
+# devices, and the clock inverter at its rated load and at the row's clock
+# net of about 60 C2MOS clock pins and wire, which lies between grid points
+INVERTER = "gecas16__inv_1"
+CLOCK_INVERTER = "gecas16__clkinv_16"
+RATED_CLOCK_LOAD = 0.080
+ROW_CLOCK_LOAD = 0.150
+
+# Gate stack of the kit's tt cards (first bin): electrical oxide thickness
+# (toxe), overlap capacitance per side and width (cgso, cgdo) and the
+# length offset for capacitance (dlc), in SI units
+EPSILON_OX = 3.9 * 8.854e-12
+GATE_STACKS = {
+    "sky130_fd_pr__nfet_01v8": (4.148e-9, 2.449068e-10, 9.87908e-9),
+    "sky130_fd_pr__pfet_01v8": (4.23e-9, 5.248925e-11, -3e-9),
+}
+
 # Ways from a held X of 1 to a falling X: inputs before and after the move
 WAYS = [
     ("B falls with A low", (0, 1), (0, 0)),
@@ -118,11 +135,21 @@ def stated(library, cell, pin, group, related, table, first, second=None, kind=N
 
 
 def load_limits(library):
-    """Each output's max_capacitance against the last load of its delay tables, as (name, limit, last load)."""
-    found = []
+    """Each output's max_capacitance against the last load of its delay tables, as
+    (name, limit, last load), and the names of the constant outputs, which have
+    neither tables nor a limit."""
+    found, constants = [], []
     for cell, body in groups(block(library, r"library\s*\([^)]*\)\s*\{"), "cell"):
         for pin, text in groups(body, "pin"):
             if attribute(text, "direction") != "output":
+                continue
+            if not groups(text, "timing"):
+                function = attribute(text, "function")
+                if function not in ("0", "1"):
+                    raise Failure(f"{cell} {pin}: an output of function {function!r} without a timing group")
+                if re.search(r"\bmax_capacitance\s*:", text):
+                    raise Failure(f"{cell} {pin}: a constant output rated without tables")
+                constants.append(f"{cell} {pin}")
                 continue
             limit = float(attribute(text, "max_capacitance"))
             loads = {numbers(block(timing, r"\bcell_rise\s*\(\"[^\"]*\"\)\s*\{"), "index_2")[0][-1]
@@ -132,7 +159,67 @@ def load_limits(library):
             found.append((f"{cell} {pin}", limit, loads.pop()))
     if not found:
         raise Failure("no output pin")
-    return found
+    return found, constants
+
+
+def table_of(library, cell, pin, group, related, table):
+    """The text of a table of an internal_power or timing group, by its related pin."""
+    _, text = pin_group(library, cell, pin)
+    for _, body in groups(text, group):
+        if attribute(body, "related_pin") == related:
+            return block(body, rf"\b{table}\s*\(\"[^\"]*\"\)\s*\{{")
+    raise Failure(f"{cell} {pin} has no {group} from {related} with {table}")
+
+
+def interpolated(table, first, second):
+    """A two-axis table's value between its grid points, bilinear as STA reads it;
+    a point outside the grid is refused, because nothing is extrapolated."""
+    index_1, index_2 = numbers(table, "index_1")[0], numbers(table, "index_2")[0]
+    values = numbers(table, "values")
+
+    def bracket(axis, point):
+        for k in range(len(axis) - 1):
+            if axis[k] <= point <= axis[k + 1]:
+                return k, (point - axis[k]) / (axis[k + 1] - axis[k])
+        raise Failure(f"{point} lies outside the axis {axis[0]} to {axis[-1]}")
+
+    (i, u), (j, v) = bracket(index_1, first), bracket(index_2, second)
+    return ((1 - u) * (1 - v) * values[i][j] + (1 - u) * v * values[i][j + 1]
+            + u * (1 - v) * values[i + 1][j] + u * v * values[i + 1][j + 1])
+
+
+def gate_capacitance(netlist_text, cell, pin):
+    """Hand estimate of a pin's capacitance over a full edge in farads, from the
+    devices whose gate it is: the gate over the channel once, the source overlap
+    once, and the drain overlap twice, because an inverting output moves the
+    other way. Returns the estimate and the devices counted."""
+    inside, estimate, devices = False, 0.0, 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if not inside or words[0].lower() == ".ends":
+            inside = False
+            continue
+        if words[0][0].upper() not in "XM" or len(words) < 6 or words[2] != pin:
+            continue
+        model = words[5]
+        if model not in GATE_STACKS:
+            raise Failure(f"{cell}: device {words[0]} is a {model}, which the estimate has no gate stack for")
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width, length = float(sizes["w"]) * 1e-6, float(sizes["l"]) * 1e-6
+        except (KeyError, ValueError):
+            raise Failure(f"{cell}: device {words[0]} has no readable w and l") from None
+        oxide, overlap, offset = GATE_STACKS[model]
+        estimate += EPSILON_OX / oxide * width * (length - 2 * offset) + 3 * overlap * width
+        devices += 1
+    if not devices:
+        raise Failure(f"{cell}: no device has its gate on {pin}")
+    return estimate, devices
 
 
 def leakage(library, cell, when):
@@ -253,6 +340,57 @@ def constraint_run(head, folder, kind, gap):
     return (VDD - measured(log, "ynear")) / VDD, (VDD - measured(log, "yfar")) / VDD
 
 
+def edge_run(head, folder, name, load, input_rising):
+    """One edge of A through an inverter at 150 ps and a load in pF: the delay
+    to the output's last crossing of half the supply in ps, and the supply
+    energy less leakage and, on a rising output, the load's CV2, in pJ."""
+    start, end = 1e-9, 11e-9
+    low, high = (0.0, VDD) if input_rising else (VDD, 0.0)
+    edge = ramp(SLEW) * 1e-9
+    trig, targ = ("rise", "fall") if input_rising else ("fall", "rise")
+    deck = "\n".join([
+        head,
+        f"va a 0 pwl(0 {low} {start} {low} {start + edge} {high})",
+        f"cload y 0 {load * 1e-12}",
+        ".tran 1p 11n",
+        f".meas tran delay trig v(a) val={VDD / 2} {trig}=1 targ v(y) val={VDD / 2} {targ}=last",
+        f".meas tran qpwr integ i(vpwr) from={start - 1e-11} to={end}",
+        f".meas tran qpb integ i(vpb) from={start - 1e-11} to={end}",
+        f".meas tran ipwr find i(vpwr) at={end}",
+        f".meas tran ipb find i(vpb) at={end}",
+    ])
+    log = run(deck, folder, name)
+    charge = measured(log, "qpwr") + measured(log, "qpb") - (measured(log, "ipwr") + measured(log, "ipb")) * (end - start + 1e-11)
+    joules = -VDD * charge - (0.0 if input_rising else load * 1e-12 * VDD * VDD)
+    return measured(log, "delay") * 1e12, joules / 1e-12
+
+
+def static_checks(library, extracted, folder):
+    """The inverter's input capacitance by hand, and the clock inverter's energy
+    at its rated load and its delay at the row's clock net, simulated again."""
+    results = []
+
+    # Input capacitance of the inverter against the gate capacitance of its devices
+    netlist = extracted / f"{INVERTER}.spice"
+    estimate, devices = gate_capacitance(netlist.read_text(), INVERTER, "A")
+    _, text = pin_group(library, INVERTER, "A")
+    stated_cap = float(attribute(text, "capacitance"))
+    print(f"liberty_checks {INVERTER} A: {devices} gates, hand estimate {estimate * 1e15:.3f} fF")
+    results.append(near(f"{INVERTER} A capacitance (fF)", stated_cap * 1e3, estimate * 1e15, 0.25, labels=("Liberty", "hand estimate")))
+
+    # Energy of both edges at the rated load, and delay at the row's clock net
+    head = header((extracted / f"{CLOCK_INVERTER}.spice").resolve(), CLOCK_INVERTER)
+    for input_rising, output in ((True, "fall"), (False, "rise")):
+        _, energy = edge_run(head, folder, f"clock_inverter_{output}_rated", RATED_CLOCK_LOAD, input_rising)
+        stated_energy = stated(library, CLOCK_INVERTER, "Y", "internal_power", "A", f"{output}_power", SLEW, RATED_CLOCK_LOAD)
+        results.append(near(f"{CLOCK_INVERTER} Y {output} energy from A at {RATED_CLOCK_LOAD * 1e3:.0f} fF (pJ)", energy, stated_energy, 0.10, 0.001))
+        delay, _ = edge_run(head, folder, f"clock_inverter_{output}_row", ROW_CLOCK_LOAD, input_rising)
+        table = table_of(library, CLOCK_INVERTER, "Y", "timing", "A", f"cell_{output}")
+        between = interpolated(table, SLEW, ROW_CLOCK_LOAD) * 1e3
+        results.append(near(f"{CLOCK_INVERTER} A to Y {output} at {ROW_CLOCK_LOAD * 1e3:.0f} fF, between grid points (ps)", delay, between, 0.05, 2.0))
+    return all(results)
+
+
 def ways_run(head, folder):
     """Delay and 20 to 80 % slew of X falling as C opens, after each way of
     moving one input while the cell held X high: (way, delay, slew) in ps."""
@@ -292,11 +430,11 @@ def slowest(ways):
 
 # Comparison
 
-def near(name, found, expected, relative, absolute=0.0):
+def near(name, found, expected, relative, absolute=0.0, labels=("second simulation", "Liberty")):
     """Whether a figure lies within a share of the stated one, or an absolute amount."""
     allowed = max(relative * abs(expected), absolute)
     ok = abs(found - expected) <= allowed
-    print(f"liberty_checks {name}: second simulation {found:.6g}, Liberty {expected:.6g}, allowed {allowed:.3g}: {'ok' if ok else 'FAILED'}")
+    print(f"liberty_checks {name}: {labels[0]} {found:.6g}, {labels[1]} {expected:.6g}, allowed {allowed:.3g}: {'ok' if ok else 'FAILED'}")
     return ok
 
 
@@ -311,9 +449,10 @@ def checks(library, netlist, folder):
     results = []
 
     # Check that no output is rated past its tables' last load
-    limits = load_limits(library)
+    limits, constants = load_limits(library)
     wrong = [name for name, limit, last in limits if not math.isclose(limit, last, rel_tol=1e-6)]
     print(f"liberty_checks max_capacitance of {len(limits)} outputs equals their tables' last load: {'ok' if not wrong else 'FAILED ' + ', '.join(wrong)}")
+    print(f"liberty_checks {len(constants)} constant outputs without tables or limit: {', '.join(constants) or 'none'}")
     results.append(not wrong)
 
     # Internal energy of Y from D, both edges; the rise is large, the fall small
@@ -385,11 +524,72 @@ def self_test():
     timing = 'timing () { related_pin : "D"; cell_rise ("t") { index_1 ("0.1"); index_2 ("0.5, 40"); values ("1, 2"); } }'
     outputs = [f'library ("x") {{ cell ("c") {{ pin ("Y") {{ direction : "output"; max_capacitance : {limit}; {timing} }} }} }}'
                for limit in (40, 40.0001)]
-    if [math.isclose(limit, last, rel_tol=1e-6) for _, limit, last in (load_limits(text)[0] for text in outputs)] != [True, False]:
+    if [math.isclose(limit, last, rel_tol=1e-6) for _, limit, last in (load_limits(text)[0][0] for text in outputs)] != [True, False]:
         print("self-test max_capacitance: a limit past the last load NOT refused")
         passed = False
     else:
         print("self-test max_capacitance: a limit past the last load refused")
+
+    # Constant outputs go without tables; any other output without them fails
+    rated = f'pin ("Y") {{ direction : "output"; max_capacitance : 40; {timing} }}'
+    tie = f'library ("x") {{ cell ("t") {{ pin ("HI") {{ direction : "output"; function : "1"; }} {rated} }} }}'
+    found, constants = load_limits(tie)
+    if constants != ["t HI"] or len(found) != 1:
+        print(f"self-test constant output: read as {found} and {constants}")
+        passed = False
+    else:
+        print("self-test constant output: taken without tables")
+    more = []
+    for name, pin in [("an output of a function without tables", 'pin ("X") { direction : "output"; function : "A"; }'),
+                      ("a constant output with a limit", 'pin ("X") { direction : "output"; function : "0"; max_capacitance : 1; }'),
+                      ("an output without function or tables", 'pin ("X") { direction : "output"; }')]:
+        more.append((name, lambda pin=pin: load_limits(f'library ("x") {{ cell ("t") {{ {pin} {rated} }} }}')))
+
+    # Interpolation between grid points, and nothing past them
+    grid = 'cell_rise ("t") { index_1 ("0.1, 0.2"); index_2 ("0.08, 0.16"); values ("1, 3", "5, 11"); }'
+    for point, wanted in [((0.1, 0.08), 1.0), ((0.2, 0.16), 11.0), ((0.15, 0.12), 5.0), ((0.1, 0.14), 2.5)]:
+        value = interpolated(grid, *point)
+        if not math.isclose(value, wanted):
+            print(f"self-test interpolation at {point}: {value}, expected {wanted}")
+            passed = False
+    print("self-test interpolation: grid points and points between them")
+    more += [
+        ("a load just past the last", lambda: interpolated(grid, 0.15, 0.1601)),
+        ("a load just under the first", lambda: interpolated(grid, 0.15, 0.0799)),
+        ("a slew just past the last", lambda: interpolated(grid, 0.2001, 0.1)),
+    ]
+
+    # Hand estimate of gate capacitance: 1 um of nfet and 2 um of pfet on A
+    netlist = "\n".join([
+        ".subckt inv A VGND VNB VPB VPWR Y",
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=1 l=0.15",
+        "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "X2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=5 l=0.15",
+        ".ends",
+    ])
+    nfet = EPSILON_OX / 4.148e-9 * 1e-6 * (0.15e-6 - 2 * 9.87908e-9) + 3 * 2.449068e-10 * 1e-6
+    pfet = EPSILON_OX / 4.23e-9 * 2e-6 * (0.15e-6 + 2 * 3e-9) + 3 * 5.248925e-11 * 2e-6
+    estimate, devices = gate_capacitance(netlist, "inv", "A")
+    if devices != 2 or not math.isclose(estimate, nfet + pfet, rel_tol=1e-9):
+        print(f"self-test gate capacitance: {devices} devices, {estimate:e} F against {nfet + pfet:e} F")
+        passed = False
+    else:
+        print(f"self-test gate capacitance: {estimate * 1e15:.3f} fF from the two gates on A")
+    more += [
+        ("a pin that no gate takes", lambda: gate_capacitance(netlist, "inv", "C")),
+        ("a cell that is not in the netlist", lambda: gate_capacitance(netlist, "buf", "A")),
+        ("a device of another model", lambda: gate_capacitance(netlist.replace("pfet_01v8 w=2", "pfet_01v8_hvt w=2"), "inv", "A")),
+        ("a device without a width", lambda: gate_capacitance(netlist.replace("w=1 ", ""), "inv", "A")),
+        ("a garbled width", lambda: gate_capacitance(netlist.replace("w=1 ", "w=1u0 "), "inv", "A")),
+    ]
+    for name, attempt in more:
+        try:
+            attempt()
+            print(f"self-test {name}: NOT refused")
+            passed = False
+        except Failure as error:
+            print(f"self-test {name}: refused ({error})")
+
     ways = [("first", 190.0, 550.0), ("second", 191.0, 500.0)]
     picked = [slowest(order)[0] for order in (ways, ways[::-1])]
     if picked != ["second", "second"]:
@@ -410,7 +610,7 @@ def self_test():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Simulate energy, leakage, setup, hold and one clock arc again, apart from gecas liberty")
+    parser = argparse.ArgumentParser(description="Simulate energy, leakage, setup, hold, one clock arc and the clock inverter again, apart from gecas liberty")
     parser.add_argument("--build", default="build", help="folder of lib/ (default: build)")
     parser.add_argument("--extracted", default="build/extracted", help="netlists from signoff extract")
     parser.add_argument("--self-test", action="store_true", help="show that the comparisons refuse what they must")
@@ -426,6 +626,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         passed = checks(library, netlist, folder)
+        passed = static_checks(library, (ROOT / args.extracted).resolve(), folder) and passed
         slow = (ROOT / args.build / "lib" / f"gecas16__{SLOW}.lib").read_text()
         xor = (ROOT / args.extracted / f"{XOR}.spice").resolve()
         passed = clock_way_checks(slow, xor, folder) and passed

@@ -3,13 +3,14 @@
 use std::collections::BTreeMap;
 
 use super::logic::{Kind, Logic};
-use super::model::{Cell, Pin, Power, Sense, Table, Timing, TimingKind};
+use super::model::{Cell, Latch, Pin, Power, Sense, Table, Timing, TimingKind};
 use super::spice::{ramp, supply_volts, Corner, Step, Trial};
 use crate::cells::is_supply;
 use super::wave::{output_edge, Waves, THRESHOLDS};
 use crate::error::{Error, Result};
 
 pub const DELAY_SLEWS: [f64; 5] = [20e-12, 50e-12, 150e-12, 300e-12, 600e-12];
+/// Loads of the clocked cells' tables, and of a static cell's per unit of drive
 pub const DELAY_LOADS: [f64; 5] = [0.5e-15, 2e-15, 5e-15, 10e-15, 40e-15];
 pub const CONSTRAINT_SLEWS: [f64; 3] = [20e-12, 150e-12, 600e-12];
 
@@ -75,8 +76,18 @@ pub struct Measured {
     pub capacitance: Vec<(usize, bool, f64)>,
 }
 
+/// Loads of a cell's delay and energy tables. A static cell takes the
+/// base axis times its drive, so that its tables reach eight times its
+/// rated load of 5 fF per drive: 640 fF for clkinv_16, which drives a
+/// row's clock net of about 150 fF, and 320 fF for buf_8. The clocked
+/// cells keep the base axis at both drives.
+pub fn loads(logic: &Logic) -> [f64; 5] {
+    let scale = if logic.clocked() { 1.0 } else { f64::from(logic.drive) };
+    DELAY_LOADS.map(|load| load * scale)
+}
+
 fn clock_pins(logic: &Logic) -> Vec<usize> {
-    logic.pins_of(&logic.clock)
+    logic.clock.as_ref().map(|clock| logic.pins_of(clock)).unwrap_or_default()
 }
 
 /// Data vectors one pair away from a vector, or, where none gives the
@@ -116,7 +127,7 @@ pub fn delay_cases(logic: &Logic, family: Family, holds: &[f64; 5]) -> Vec<Case>
     let mut cases = Vec::new();
     let vectors = logic.data_vectors();
     for (i, &slew) in DELAY_SLEWS.iter().enumerate() {
-        for (j, &load) in DELAY_LOADS.iter().enumerate() {
+        for (j, &load) in loads(logic).iter().enumerate() {
             let half = ramp(slew) / 2.0;
             match family {
                 Family::Data(p) => {
@@ -235,6 +246,11 @@ fn sensitive(logic: &Logic, pair: usize) -> Vec<bool> {
 
 pub fn quiet_trials(logic: &Logic) -> Vec<Quiet> {
     let mut found = Vec::new();
+
+    // Every input edge of a static cell switches an output
+    if !logic.clocked() {
+        return found;
+    }
     for (i, &slew) in DELAY_SLEWS.iter().enumerate() {
         let half = ramp(slew) / 2.0;
         let data = vec![false; logic.data.len()];
@@ -311,8 +327,13 @@ pub fn measure_quiet(logic: &Logic, corner: &Corner, quiet: &Quiet, waves: &Wave
     Ok((energies, capacitance))
 }
 
-/// Leakage states: their when, input levels and the outputs' levels
+/// Leakage states: their when, input levels and the outputs' levels. A
+/// static cell takes every data vector, which for the tie is one state
+/// with an empty when.
 pub fn leakage_states(logic: &Logic) -> Vec<(String, Vec<bool>, Vec<bool>)> {
+    if !logic.clocked() {
+        return logic.data_vectors().into_iter().map(|data| (logic.when(&data, None), logic.levels(&data, false), logic.outputs_for(&data))).collect();
+    }
     let open = |data: &[bool]| {
         let when = format!("!C&{}", logic.when(data, None));
         (when, logic.levels(data, false), logic.outputs_for(data))
@@ -526,6 +547,11 @@ impl Search {
     }
 }
 
+/// Leakage below this power, either way, is taken as none. Every device
+/// of the tie sits at zero bias, and its operating point gives rounding
+/// noise of about 1e-17 W of either sign.
+const LEAKAGE_FLOOR: f64 = 1e-15;
+
 /// Leakage of each state from the values that the operating-point deck
 /// prints: every source's power
 pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(String, Vec<bool>, Vec<bool>)], values: &[f64]) -> Result<Vec<(String, f64)>> {
@@ -550,10 +576,10 @@ pub fn leakage_watts(logic: &Logic, ports: &[&str], corner: &Corner, states: &[(
                 return Err(Error::new(format!("{output} sits at {volts:.3} V in state {when}, not at its level")));
             }
         }
-        if !(watts > 0.0 && watts < 1e-3) {
+        if !(watts > -LEAKAGE_FLOOR && watts < 1e-3) {
             return Err(Error::new(format!("leakage of state {when} is {watts:.3e} W")));
         }
-        found.push((when.clone(), watts));
+        found.push((when.clone(), if watts < LEAKAGE_FLOOR { 0.0 } else { watts }));
     }
     Ok(found)
 }
@@ -620,8 +646,8 @@ fn full<T: Copy>(grid: &[Vec<Option<T>>], what: &str) -> Result<Vec<Vec<T>>> {
         .collect()
 }
 
-fn delay_table(values: Vec<Vec<f64>>) -> Table {
-    Table { index_1: DELAY_SLEWS.to_vec(), index_2: DELAY_LOADS.to_vec(), values }
+fn delay_table(logic: &Logic, values: Vec<Vec<f64>>) -> Table {
+    Table { index_1: DELAY_SLEWS.to_vec(), index_2: loads(logic).to_vec(), values }
 }
 
 fn input_table(values: Vec<f64>) -> Table {
@@ -629,9 +655,10 @@ fn input_table(values: Vec<f64>) -> Table {
 }
 
 fn family_pin(logic: &Logic, family: Family) -> &'static str {
-    match family {
-        Family::Data(p) => logic.data[p].pin,
-        Family::Clock => logic.clock.pin,
+    match (family, &logic.clock) {
+        (Family::Data(p), _) => logic.data[p].pin,
+        (Family::Clock, Some(clock)) => clock.pin,
+        (Family::Clock, None) => "no clock",
     }
 }
 
@@ -648,42 +675,47 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
             })?;
             Ok(seen.iter().sum::<f64>() / seen.len() as f64)
         };
-        let clock = logic.clock.pin == *input || logic.clock.complement == Some(input);
+        let clock_complement = logic.clock.is_some_and(|c| c.complement == Some(input));
+        let clock = logic.clock.is_some_and(|c| c.pin == *input) || clock_complement;
         let pair = logic.data.iter().position(|p| p.pin == *input || p.complement == Some(input));
-        let complement = !clock && pair.is_some_and(|p| logic.data[p].complement == Some(input)) || logic.clock.complement == Some(input);
-        let key = if clock { None } else { pair };
-        let shares = if clock || pair.is_some_and(|p| logic.data[p].complement.is_some()) { 2.0 } else { 1.0 };
-        let mut rise = Vec::new();
-        let mut fall = Vec::new();
-        for slew in 0..DELAY_SLEWS.len() {
-            let energies = gathered.quiet.get(&(key, slew)).ok_or_else(|| Error::new(format!("{name}: no quiet energy of {input}")))?;
-            let (up, down) = if complement { (energies[1], energies[0]) } else { (energies[0], energies[1]) };
-            rise.push(up / shares);
-            fall.push(down / shares);
-        }
+        let complement = !clock && pair.is_some_and(|p| logic.data[p].complement == Some(input)) || clock_complement;
+        let mut power = Vec::new();
         let mut timing = Vec::new();
-        if let Some(p) = pair {
-            for kind in [Constraint::Setup, Constraint::Hold] {
-                let table = |rising: bool| -> Result<Table> {
-                    let grid = gathered
-                        .constraints
-                        .get(&(p, kind, rising ^ complement))
-                        .ok_or_else(|| Error::new(format!("{name}: no {kind:?} of {input} was found")))?;
-                    Ok(Table {
-                        index_1: CONSTRAINT_SLEWS.to_vec(),
-                        index_2: CONSTRAINT_SLEWS.to_vec(),
-                        values: full(grid, &format!("{name} {kind:?} of {input}"))?,
-                    })
-                };
-                for (related, rising) in [(logic.clock.pin, true), (logic.clock.complement.expect("the clock has its complement"), false)] {
-                    let timing_kind = match kind {
-                        Constraint::Setup => TimingKind::Setup { rising },
-                        Constraint::Hold => TimingKind::Hold { rising },
+        if let Some(clock_pair) = &logic.clock {
+            let key = if clock { None } else { pair };
+            let shares = if clock || pair.is_some_and(|p| logic.data[p].complement.is_some()) { 2.0 } else { 1.0 };
+            let mut rise = Vec::new();
+            let mut fall = Vec::new();
+            for slew in 0..DELAY_SLEWS.len() {
+                let energies = gathered.quiet.get(&(key, slew)).ok_or_else(|| Error::new(format!("{name}: no quiet energy of {input}")))?;
+                let (up, down) = if complement { (energies[1], energies[0]) } else { (energies[0], energies[1]) };
+                rise.push(up / shares);
+                fall.push(down / shares);
+            }
+            power.push(Power { related: None, rise: input_table(rise), fall: input_table(fall) });
+            if let Some(p) = pair {
+                for kind in [Constraint::Setup, Constraint::Hold] {
+                    let table = |rising: bool| -> Result<Table> {
+                        let grid = gathered
+                            .constraints
+                            .get(&(p, kind, rising ^ complement))
+                            .ok_or_else(|| Error::new(format!("{name}: no {kind:?} of {input} was found")))?;
+                        Ok(Table {
+                            index_1: CONSTRAINT_SLEWS.to_vec(),
+                            index_2: CONSTRAINT_SLEWS.to_vec(),
+                            values: full(grid, &format!("{name} {kind:?} of {input}"))?,
+                        })
                     };
-                    let mut arc = Timing::new(related, timing_kind, None);
-                    arc.rise_constraint = Some(table(true)?);
-                    arc.fall_constraint = Some(table(false)?);
-                    timing.push(arc);
+                    for (related, rising) in [(clock_pair.pin, true), (clock_pair.complement.expect("the clock has its complement"), false)] {
+                        let timing_kind = match kind {
+                            Constraint::Setup => TimingKind::Setup { rising },
+                            Constraint::Hold => TimingKind::Hold { rising },
+                        };
+                        let mut arc = Timing::new(related, timing_kind, None);
+                        arc.rise_constraint = Some(table(true)?);
+                        arc.fall_constraint = Some(table(false)?);
+                        timing.push(arc);
+                    }
                 }
             }
         }
@@ -696,7 +728,7 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
             function: None,
             max_capacitance: None,
             timing,
-            power: vec![Power { related: None, rise: input_table(rise), fall: input_table(fall) }],
+            power,
         });
     }
 
@@ -721,8 +753,10 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
                 }
             }
         }
-        if !groups.contains_key(&(Family::Clock, None)) {
-            return Err(Error::new(format!("{name}: no arc from {} to {output} was measured", logic.clock.pin)));
+        if let Some(clock) = &logic.clock {
+            if !groups.contains_key(&(Family::Clock, None)) {
+                return Err(Error::new(format!("{name}: no arc from {} to {output} was measured", clock.pin)));
+            }
         }
         for ((family, when), [fall, rise]) in &groups {
             let what = format!("{name} {} to {output}", family_pin(logic, *family));
@@ -735,13 +769,13 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
                 grid.iter().map(|row| row.iter().map(|v| if slew { v.1 } else { v.0 }).collect()).collect()
             };
             let tables = |arc: &mut Timing| {
-                arc.cell_rise = Some(delay_table(pick(&rise, false)));
-                arc.rise_transition = Some(delay_table(pick(&rise, true)));
-                arc.cell_fall = Some(delay_table(pick(&fall, false)));
-                arc.fall_transition = Some(delay_table(pick(&fall, true)));
+                arc.cell_rise = Some(delay_table(logic, pick(&rise, false)));
+                arc.rise_transition = Some(delay_table(logic, pick(&rise, true)));
+                arc.cell_fall = Some(delay_table(logic, pick(&fall, false)));
+                arc.fall_transition = Some(delay_table(logic, pick(&fall, true)));
             };
-            match family {
-                Family::Data(p) => {
+            match (family, &logic.clock) {
+                (Family::Data(p), _) => {
                     let sense = data_sense(logic, *p, o, when.as_deref())?;
                     let pair = logic.data[*p];
                     let mut arc = Timing::new(pair.pin, TimingKind::Combinational(sense), when.clone());
@@ -754,17 +788,18 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
                         timing.push(arc);
                     }
                 }
-                Family::Clock => {
-                    for (related, rising) in [(logic.clock.pin, false), (logic.clock.complement.expect("the clock has its complement"), true)] {
+                (Family::Clock, Some(clock)) => {
+                    for (related, rising) in [(clock.pin, false), (clock.complement.expect("the clock has its complement"), true)] {
                         let mut arc = Timing::new(related, TimingKind::Edge { rising }, None);
                         tables(&mut arc);
                         timing.push(arc);
                     }
                 }
+                (Family::Clock, None) => return Err(Error::new(format!("{name}: a clock arc was measured on a cell without a clock"))),
             }
         }
         let mut power = Vec::new();
-        let families: Vec<Family> = logic.data.iter().enumerate().map(|(p, _)| Family::Data(p)).chain([Family::Clock]).collect();
+        let families: Vec<Family> = (0..logic.data.len()).map(Family::Data).chain(logic.clock.map(|_| Family::Clock)).collect();
         for family in families {
             let what = format!("{name} energy of {output} from {}", family_pin(logic, family));
 
@@ -782,35 +817,34 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
                         }
                     }
                 }
-                Ok(delay_table(full(&found, &what)?.into_iter().map(|row| row.into_iter().map(|v| v.2).collect()).collect()))
+                Ok(delay_table(logic, full(&found, &what)?.into_iter().map(|row| row.into_iter().map(|v| v.2).collect()).collect()))
             };
             power.push(Power { related: Some(family_pin(logic, family).to_string()), rise: grid(true)?, fall: grid(false)? });
         }
-        let function = if o == 0 { "IQ" } else { "IQN" };
+
+        // Rate the output to the last load where it has tables
+        let max_capacitance = (!timing.is_empty()).then(|| loads(logic)[DELAY_LOADS.len() - 1]);
         pins.push(Pin {
             name: output.to_string(),
             output: true,
             clock: false,
             rise_capacitance: 0.0,
             fall_capacitance: 0.0,
-            function: Some(function.to_string()),
-            max_capacitance: Some(*DELAY_LOADS.last().expect("loads are listed")),
+            function: Some(logic.functions[o].to_string()),
+            max_capacitance,
             timing,
             power,
         });
     }
-    if gathered.leakage.len() != 3 {
-        return Err(Error::new(format!("{name}: {} leakage states, expected 3", gathered.leakage.len())));
+    let states = leakage_states(logic).len();
+    if gathered.leakage.len() != states {
+        return Err(Error::new(format!("{name}: {} leakage states, expected {states}", gathered.leakage.len())));
     }
-    Ok(Cell {
-        name: name.clone(),
-        footprint: footprint.to_string(),
-        area,
-        leakage: gathered.leakage.clone(),
-        enable: format!("!{}", logic.clock.pin),
-        data_in: logic.data_in.to_string(),
-        pins,
-    })
+    let latch = match (&logic.clock, logic.data_in) {
+        (Some(clock), Some(data_in)) => Some(Latch { enable: format!("!{}", clock.pin), data_in: data_in.to_string() }),
+        _ => None,
+    };
+    Ok(Cell { name: name.clone(), footprint: footprint.to_string(), area, leakage: gathered.leakage.clone(), latch, pins })
 }
 
 /// The sense of a data arc from the function: does the output rise with
@@ -1312,12 +1346,12 @@ mod tests {
 
     #[test]
     fn negative_or_huge_leakage_fails() {
-        // VPWR sinks current
+        // VPWR sinks current just past the floor
         let mut values = leakage_rows(&latch_states());
-        values[..4].copy_from_slice(&[0.0, 0.0, 0.0, 1e-18]);
+        values[..4].copy_from_slice(&[0.0, 0.0, 0.0, 1.01e-15 / VDD]);
         values[6] = 0.0;
         let error = leakage(&values).unwrap_err();
-        assert!(error.to_string().contains("leakage of state !C&!D is -1.800e-18 W"), "{error}");
+        assert!(error.to_string().contains("leakage of state !C&!D is -1.010e-15 W"), "{error}");
         values[3] = -1e-18;
         assert!(leakage(&values).is_ok());
 
@@ -1359,10 +1393,15 @@ mod tests {
     /// and of 10 uA into D from 1.0 to 1.1 ns, over 1 pA of standing
     /// leakage, while Y ramps from `from` to `to` between 1.1 and 1.3 ns
     fn pulse_waves(from: f64, to: f64) -> Waves {
+        pulse_waves_on(&NAMES, from, to)
+    }
+
+    /// The pulses of `pulse_waves` under other names
+    fn pulse_waves_on(names: &[&str], from: f64, to: f64) -> Waves {
         let (leak, pwr, pb, d) = (-1e-12, -100e-6, -1e-6, 10e-6);
         let middle = 0.5 * (from + to);
         waves(
-            &NAMES,
+            names,
             &[
                 &[0.0, from, leak, 0.0, 0.0],
                 &[1.0e-9, from, leak, 0.0, 0.0],
@@ -1435,7 +1474,7 @@ mod tests {
     /// Every table point that a full run gathers for a cell
     fn gathered_for(logic: &Logic) -> Gathered {
         let mut gathered = Gathered::default();
-        let families: Vec<Family> = (0..logic.data.len()).map(Family::Data).chain([Family::Clock]).collect();
+        let families: Vec<Family> = (0..logic.data.len()).map(Family::Data).chain(logic.clock.map(|_| Family::Clock)).collect();
         for family in families {
             for case in delay_cases(logic, family, &[LEAST_HOLD; 5]) {
                 let (before, after) = (logic.outputs_for(&case.before), logic.outputs_for(&case.after));
@@ -1451,13 +1490,13 @@ mod tests {
                 gathered.capacitance.insert((index, rising), vec![1e-15]);
             }
         }
-        for slew in 0..DELAY_SLEWS.len() {
+        for slew in (0..DELAY_SLEWS.len()).filter(|_| logic.clocked()) {
             gathered.quiet.insert((None, slew), [2e-15, 1e-15]);
             for p in 0..logic.data.len() {
                 gathered.quiet.insert((Some(p), slew), [2e-15, 1e-15]);
             }
         }
-        for p in 0..logic.data.len() {
+        for p in (0..logic.data.len()).filter(|_| logic.clocked()) {
             for kind in [Constraint::Setup, Constraint::Hold] {
                 for rising in [true, false] {
                     gathered.constraints.insert((p, kind, rising), vec![vec![Some(50e-12); 3]; 3]);
@@ -1524,5 +1563,218 @@ mod tests {
         let mut gathered = gathered_for(&logic);
         gathered.arcs.retain(|(family, _, _, when), _| !(*family == Family::Data(0) && when.as_deref() == Some("B")));
         assert!(assemble(&logic, &gathered, 10.0, "c2xor").is_err());
+    }
+
+    // Static cells
+
+    #[test]
+    fn a_static_cell_takes_the_load_axis_times_its_drive() {
+        for cell in ["gecas16__c2lat_1", "gecas16__c2xor2_2", "gecas16__inv_1"] {
+            assert_eq!(loads(&logic(cell)), DELAY_LOADS, "{cell}");
+        }
+        for (cell, drive, used) in [("gecas16__inv_4", 4.0, 20e-15), ("gecas16__buf_8", 8.0, 30e-15), ("gecas16__clkinv_16", 16.0, 150e-15)] {
+            let axis = loads(&logic(cell));
+            println!("{cell}: {:?} fF", axis.map(|load| load * 1e15));
+            for (load, base) in axis.iter().zip(DELAY_LOADS) {
+                assert!(close(*load, base * drive), "{cell}: {axis:?}");
+            }
+
+            // The load in use lies inside the axis, and the rated load is its third point
+            assert!(axis[0] < used && used < axis[4], "{cell}: {used:e} outside {axis:?}");
+            assert!(close(axis[2], 5e-15 * drive), "{cell}: {axis:?}");
+        }
+    }
+
+    #[test]
+    fn a_static_data_family_moves_only_its_input() {
+        for (cell, sense) in [("gecas16__inv_4", Sense::Negative), ("gecas16__buf_8", Sense::Positive)] {
+            let logic = logic(cell);
+            let axis = loads(&logic);
+            let cases = delay_cases(&logic, Family::Data(0), &[0.0; 5]);
+            assert_eq!(cases.len(), 25 * 2, "{cell}");
+            for case in &cases {
+                assert_eq!(case.trial.steps.len(), 1);
+                assert_eq!(case.trial.steps[0].pins, vec![logic.index("A")]);
+                assert_eq!(case.trial.start, case.before);
+                assert_ne!(case.before, case.after);
+                assert_eq!(case.trial.load, axis[case.load]);
+                assert_eq!(case.trial.end, case.event + ramp(DELAY_SLEWS[case.slew]) / 2.0 + settle(axis[case.load]));
+            }
+            assert_eq!(data_sense(&logic, 0, 0, None).unwrap(), sense, "{cell}");
+            assert!(quiet_trials(&logic).is_empty(), "{cell}");
+        }
+    }
+
+    #[test]
+    fn static_leakage_takes_every_data_vector() {
+        let inv = logic("gecas16__inv_1");
+        let states = leakage_states(&inv);
+        assert_eq!(states, vec![("!A".to_string(), vec![false], vec![true]), ("A".to_string(), vec![true], vec![false])]);
+        let tie = logic("gecas16__tie_1");
+        assert_eq!(leakage_states(&tie), vec![(String::new(), Vec::new(), vec![true, false])]);
+    }
+
+    /// Rows of VGND, VNB, VPB, VPWR, HI and LO for the tie's one state
+    fn tie_rows(high: f64, low: f64) -> Vec<f64> {
+        vec![10e-12, 1e-12, -1e-12, -10e-12, high, low]
+    }
+
+    fn tie_leakage(values: &[f64]) -> Result<Vec<(String, f64)>> {
+        let tie = logic("gecas16__tie_1");
+        let spec = cells::find("gecas16__tie_1").unwrap();
+        leakage_watts(&tie, spec.ports, &corner(), &leakage_states(&tie), values)
+    }
+
+    #[test]
+    fn the_tie_leaks_with_its_outputs_on_their_rails() {
+        // 1.8 V times 11 pA out of VPWR and VPB
+        let found = tie_leakage(&tie_rows(VDD, 0.0)).unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].0, "");
+        assert!(close(found[0].1, 19.8e-12), "{found:?}");
+
+        // Each output just inside and just past a tenth of the swing from its rail
+        for (high, low, passes) in [(0.901 * VDD, 0.0, true), (0.899 * VDD, 0.0, false), (VDD, 0.099 * VDD, true), (VDD, 0.101 * VDD, false)] {
+            let result = tie_leakage(&tie_rows(high, low));
+            assert_eq!(result.is_ok(), passes, "HI {high} V, LO {low} V: {result:?}");
+        }
+        let error = tie_leakage(&tie_rows(VDD, 0.2 * VDD)).unwrap_err();
+        assert!(error.to_string().contains("LO sits at 0.360 V"), "{error}");
+
+        // Rounding noise of either sign under the floor is no leakage
+        for noise in [1.3e-17, -1.3e-17, 0.99e-15 / VDD, -0.99e-15 / VDD] {
+            let mut values = tie_rows(VDD, 0.0);
+            values[..4].copy_from_slice(&[0.0, 0.0, 0.0, noise]);
+            assert_eq!(tie_leakage(&values).unwrap()[0].1, 0.0, "{noise:e}");
+        }
+        let mut values = tie_rows(VDD, 0.0);
+        values[..4].copy_from_slice(&[0.0, 0.0, 0.0, 1.01e-15 / VDD]);
+        assert!(tie_leakage(&values).is_err());
+        values[3] = -1.01e-15 / VDD;
+        assert!(close(tie_leakage(&values).unwrap()[0].1, 1.01e-15));
+
+        // A value short or garbled
+        assert!(tie_leakage(&tie_rows(VDD, 0.0)[..5]).is_err());
+        assert!(tie_leakage(&tie_rows(f64::NAN, 0.0)).is_err());
+    }
+
+    #[test]
+    fn a_static_inverter_edge_gives_its_delay_energy_and_input_charge() {
+        let logic = logic("gecas16__inv_1");
+        let case = Case {
+            family: Family::Data(0),
+            slew: 1,
+            load: 0,
+            before: vec![false],
+            after: vec![true],
+            event: 1e-9,
+            trial: Trial {
+                start: vec![false],
+                steps: vec![Step { pins: vec![0], at: 1e-9, slew: QUICK }],
+                load: DELAY_LOADS[0],
+                from: 0.5e-9,
+                end: 3e-9,
+            },
+        };
+
+        // A rises and Y falls, so the whole supply energy is internal
+        let names = ["v(y)", "i(vvpwr)", "i(vvpb)", "i(va)"];
+        let measured = measure_case(&logic, &corner(), &case, &pulse_waves_on(&names, VDD, 0.0)).unwrap();
+        assert_eq!(measured.edges.len(), 1);
+        let (output, rising, delay, slew) = measured.edges[0];
+        assert!(output == 0 && !rising && close(delay, 0.2e-9) && close(slew, 0.12e-9), "{:?}", measured.edges);
+        assert!(close(measured.energy, 1.8 * 101e-6 * 0.2e-9), "{:e}", measured.energy);
+        assert_eq!(measured.capacitance.len(), 1);
+        let (pin, rising, farads) = measured.capacitance[0];
+        assert!(pin == 0 && rising && close(farads, 1e-15 / 1.8), "{:?}", measured.capacitance);
+
+        // Y rising would be the wrong edge
+        assert!(measure_case(&logic, &corner(), &case, &pulse_waves_on(&names, 0.0, VDD)).is_err());
+    }
+
+    #[test]
+    fn a_static_inverter_assembles_as_a_combinational_cell() {
+        for (cell, sense, function, output) in [
+            ("gecas16__clkinv_16", Sense::Negative, "!A", "Y"),
+            ("gecas16__buf_8", Sense::Positive, "A", "X"),
+            ("gecas16__inv_1", Sense::Negative, "!A", "Y"),
+        ] {
+            let logic = logic(cell);
+            let assembled = assemble(&logic, &gathered_for(&logic), 7.5, "inv").unwrap();
+            assert!(assembled.latch.is_none(), "{cell}");
+            assert_eq!(assembled.leakage.iter().map(|(when, _)| when.as_str()).collect::<Vec<_>>(), ["!A", "A"]);
+            let names: Vec<&str> = assembled.pins.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(names, ["A", output], "{cell}");
+
+            // The input has capacitance and nothing else
+            let input = &assembled.pins[0];
+            assert!(!input.output && !input.clock && input.timing.is_empty() && input.power.is_empty(), "{cell}: {input:?}");
+            assert_eq!((input.rise_capacitance, input.fall_capacitance), (1e-15, 1e-15));
+
+            // One arc from A on the cell's own loads, rated to the last
+            let axis = loads(&logic);
+            let pin = &assembled.pins[1];
+            assert_eq!(pin.function.as_deref(), Some(function), "{cell}");
+            assert_eq!(pin.max_capacitance, Some(axis[4]), "{cell}");
+            assert_eq!(pin.timing.len(), 1, "{cell}");
+            let arc = &pin.timing[0];
+            assert_eq!((arc.related.as_str(), arc.kind, arc.when.as_deref()), ("A", TimingKind::Combinational(sense), None), "{cell}");
+            for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                assert_eq!(table.as_ref().unwrap().index_2, axis.to_vec(), "{cell}");
+            }
+            assert!(arc.rise_constraint.is_none() && arc.fall_constraint.is_none());
+            assert_eq!(pin.power.len(), 1, "{cell}");
+            assert_eq!(pin.power[0].related.as_deref(), Some("A"));
+            assert_eq!(pin.power[0].rise.index_2, axis.to_vec());
+        }
+    }
+
+    #[test]
+    fn the_tie_assembles_with_constant_outputs_and_no_arc() {
+        let logic = logic("gecas16__tie_1");
+        let mut gathered = gathered_for(&logic);
+        assert!(gathered.arcs.is_empty() && gathered.capacitance.is_empty());
+        let assembled = assemble(&logic, &gathered, 7.5, "tie").unwrap();
+        assert!(assembled.latch.is_none());
+        assert_eq!(assembled.leakage.len(), 1);
+        let pins: Vec<(&str, bool, Option<&str>)> = assembled.pins.iter().map(|p| (p.name.as_str(), p.output, p.function.as_deref())).collect();
+        assert_eq!(pins, [("HI", true, Some("1")), ("LO", true, Some("0"))]);
+        for pin in &assembled.pins {
+            assert!(pin.timing.is_empty() && pin.power.is_empty() && pin.max_capacitance.is_none(), "{pin:?}");
+        }
+
+        // No leakage state, or one too many
+        gathered.leakage.clear();
+        let error = assemble(&logic, &gathered, 7.5, "tie").unwrap_err();
+        assert!(error.to_string().contains("gecas16__tie_1: 0 leakage states, expected 1"), "{error}");
+        gathered.leakage = vec![(String::new(), 1e-11), (String::new(), 2e-11)];
+        assert!(assemble(&logic, &gathered, 7.5, "tie").is_err());
+    }
+
+    #[test]
+    fn a_static_cell_missing_a_point_fails_with_the_cell_named() {
+        let logic = logic("gecas16__buf_8");
+        let removals: [Removal; 5] = [
+            ("a delay point", |g| g.arcs.values_mut().next().unwrap()[4][4] = None),
+            ("a falling edge", |g| g.arcs.retain(|(_, _, rising, _), _| *rising)),
+            ("a capacitance", |g| {
+                g.capacitance.remove(&(0, false));
+            }),
+            ("a leakage state", |g| {
+                g.leakage.pop();
+            }),
+            ("a clock arc where there is no clock", |g| {
+                let grid = g.arcs.values().next().unwrap().clone();
+                g.arcs.insert((Family::Clock, 0, true, None), grid.clone());
+                g.arcs.insert((Family::Clock, 0, false, None), grid);
+            }),
+        ];
+        for (what, remove) in removals {
+            let mut gathered = gathered_for(&logic);
+            remove(&mut gathered);
+            let error = assemble(&logic, &gathered, 20.0, "buf").err().unwrap_or_else(|| panic!("{what} was not missed"));
+            println!("{what}: {error}");
+            assert!(error.to_string().contains("gecas16__buf_8"), "{what}: {error}");
+        }
     }
 }

@@ -134,9 +134,11 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
             jobs.push(unit.transient(&format!("{pin} arcs"), &format!("arcs_{pin}"), cases.iter().map(|c| c.trial.clone()).collect())?);
             tasks.push(Task::Delay { at, cases });
         }
-        let quiets = characterise::quiet_trials(logic);
-        jobs.push(unit.transient("quiet edges", "quiet", quiets.iter().map(|q| q.trial.clone()).collect())?);
-        tasks.push(Task::Quiet { at, quiets });
+        if logic.clocked() {
+            let quiets = characterise::quiet_trials(logic);
+            jobs.push(unit.transient("quiet edges", "quiet", quiets.iter().map(|q| q.trial.clone()).collect())?);
+            tasks.push(Task::Quiet { at, quiets });
+        }
         let states = characterise::leakage_states(logic);
         let circuit = unit.circuit();
         let levels: Vec<(Vec<bool>, Vec<bool>)> = states.iter().map(|(_, i, o)| (i.clone(), o.clone())).collect();
@@ -144,7 +146,7 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
         let (deck, names) = circuit.operating_deck(&format!("gecas liberty: {label}"), &levels);
         jobs.push(Job { deck, label, folder: unit.folder.join("leakage"), work: Work::Operating { names } });
         tasks.push(Task::Leakage { at, states });
-        for p in 0..logic.data.len() {
+        for p in (0..logic.data.len()).filter(|_| logic.clocked()) {
             for kind in [Constraint::Setup, Constraint::Hold] {
                 for rising in [true, false] {
                     searches.insert((at, (p, kind, rising)), characterise::searches(logic, p, kind, rising));
@@ -191,12 +193,18 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
         // Clock arcs once the data arcs give each load's hold time
         if round == 1 {
             for (at, unit) in units.iter().enumerate() {
+                let Some(clock) = &unit.subject.logic.clock else {
+                    continue;
+                };
                 let holds = characterise::hold_times(&gathered[at]);
                 let cases = characterise::delay_cases(&unit.subject.logic, Family::Clock, &holds);
-                let pin = unit.subject.logic.clock.pin;
+                let pin = clock.pin;
                 jobs.push(unit.transient(&format!("{pin} arcs"), &format!("arcs_{pin}"), cases.iter().map(|c| c.trial.clone()).collect())?);
                 tasks.push(Task::Delay { at, cases });
             }
+        }
+        if jobs.is_empty() {
+            continue;
         }
         let outputs = pool::run(&jobs, workers, &format!("round {}", round + 1))?;
         for ((job, task), output) in jobs.iter().zip(&tasks).zip(outputs) {
@@ -209,7 +217,7 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
                             named(Error::new(format!(
                                 "at {:.0} ps and {} fF: {e}",
                                 characterise::DELAY_SLEWS[case.slew] * 1e12,
-                                characterise::DELAY_LOADS[case.load] * 1e15
+                                characterise::loads(&unit.subject.logic)[case.load] * 1e15
                             )))
                         })?;
                         gathered[*at].add_case(&unit.subject.logic, case, &measured);

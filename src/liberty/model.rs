@@ -74,15 +74,22 @@ pub struct Pin {
     pub power: Vec<Power>,
 }
 
+/// The latch group of a clocked cell
+#[derive(Clone, Debug, PartialEq)]
+pub struct Latch {
+    pub enable: String,
+    pub data_in: String,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub footprint: String,
     pub area: f64,
-    /// Leakage in watts, by Liberty's when
+    /// Leakage in watts, by Liberty's when; a cell without inputs has
+    /// one state with an empty when
     pub leakage: Vec<(String, f64)>,
-    pub enable: String,
-    pub data_in: String,
+    pub latch: Option<Latch>,
     pub pins: Vec<Pin>,
 }
 

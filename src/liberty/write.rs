@@ -128,9 +128,15 @@ fn cell(out: &mut String, found: &Cell) {
     let mean = found.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / found.leakage.len().max(1) as f64;
     let _ = writeln!(out, "{indent}cell_leakage_power : {:.7};", mean / NW);
     for (when, watts) in &found.leakage {
-        let _ = writeln!(out, "{indent}leakage_power () {{\n{indent}    when : \"{when}\";\n{indent}    value : {:.7};\n{indent}}}", watts / NW);
+        let _ = writeln!(out, "{indent}leakage_power () {{");
+        if !when.is_empty() {
+            let _ = writeln!(out, "{indent}    when : \"{when}\";");
+        }
+        let _ = writeln!(out, "{indent}    value : {:.7};\n{indent}}}", watts / NW);
     }
-    let _ = writeln!(out, "{indent}latch (\"IQ\", \"IQN\") {{\n{indent}    enable : \"{}\";\n{indent}    data_in : \"{}\";\n{indent}}}", found.enable, found.data_in);
+    if let Some(latch) = &found.latch {
+        let _ = writeln!(out, "{indent}latch (\"IQ\", \"IQN\") {{\n{indent}    enable : \"{}\";\n{indent}    data_in : \"{}\";\n{indent}}}", latch.enable, latch.data_in);
+    }
     for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
         let _ = writeln!(out, "{indent}pg_pin (\"{name}\") {{\n{indent}    pg_type : \"{kind}\";\n{indent}    voltage_name : \"{name}\";");
         if kind.ends_with("well") {
@@ -220,6 +226,7 @@ pub fn library(found: &Library, generator: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::model::Latch;
 
     #[test]
     fn sdf_conditions_spell_each_pin() {
@@ -236,5 +243,44 @@ mod tests {
         assert!(out.contains("index_2 (\"0.0005000, 0.0050000\")"), "{out}");
         assert!(out.contains("\"0.0100000, 0.0200000\""), "{out}");
         assert!(out.contains("\"0.0300000, 0.0400000\""), "{out}");
+    }
+
+    fn tie(leakage: Vec<(String, f64)>, latch: Option<Latch>) -> Cell {
+        let output = |name: &str, function: &str| Pin {
+            name: name.to_string(),
+            output: true,
+            clock: false,
+            rise_capacitance: 0.0,
+            fall_capacitance: 0.0,
+            function: Some(function.to_string()),
+            max_capacitance: None,
+            timing: Vec::new(),
+            power: Vec::new(),
+        };
+        Cell {
+            name: "gecas16__tie_1".to_string(),
+            footprint: "gecas16__tie".to_string(),
+            area: 7.5072,
+            leakage,
+            latch,
+            pins: vec![output("HI", "1"), output("LO", "0")],
+        }
+    }
+
+    #[test]
+    fn a_cell_without_inputs_has_no_when_and_no_latch() {
+        let mut out = String::new();
+        cell(&mut out, &tie(vec![(String::new(), 2e-11)], None));
+        println!("{out}");
+        assert!(out.contains("      leakage_power () {\n          value : 0.0200000;\n      }\n"), "{out}");
+        assert!(out.contains("cell_leakage_power : 0.0200000;"), "{out}");
+        assert!(!out.contains("when") && !out.contains("latch") && !out.contains("max_capacitance") && !out.contains("timing"), "{out}");
+        assert!(out.contains("pin (\"HI\") {\n        direction : \"output\";\n        function : \"1\";\n"), "{out}");
+        assert!(out.contains("pin (\"LO\") {\n        direction : \"output\";\n        function : \"0\";\n"), "{out}");
+
+        // A clocked cell keeps its when and its latch group
+        let mut out = String::new();
+        cell(&mut out, &tie(vec![("!C&!D".to_string(), 2e-11)], Some(Latch { enable: "!C".to_string(), data_in: "!D".to_string() })));
+        assert!(out.contains("when : \"!C&!D\";") && out.contains("enable : \"!C\";\n          data_in : \"!D\";"), "{out}");
     }
 }
