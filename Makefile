@@ -12,6 +12,7 @@ export PDK ?= sky130A
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs src/liberty/*.rs)
 CLOCKED := $(addprefix gecas16__,c2lat_1 c2lat_2 c2nand2_1 c2nand2_2 c2nor2_1 c2nor2_2 c2xor2_1 c2xor2_2)
+CHARACTERISED := $(CLOCKED) $(addprefix gecas16__,inv_1 inv_4 buf_8 clkinv_16 tie_1)
 TYPICAL := $(BUILD)/lib/gecas16__tt_027C_1v80.lib
 # ngspice sessions at once; one thread each
 JOBS ?= $(shell nproc)
@@ -29,9 +30,9 @@ views: $(GECAS)
 	$(GECAS) site --build $(BUILD)
 	$(GECAS) schematic --build $(BUILD) --sizes $(SIZES)
 
-# Extract the clocked cells as sign-off does, into build/extracted
+# Extract the characterised cells as sign-off does, into build/extracted
 extract: views
-	$(TIMED) $(SIGNOFF) extract signoff/gecas.toml $(CLOCKED)
+	$(TIMED) $(SIGNOFF) extract signoff/gecas.toml $(CHARACTERISED)
 
 # Characterise the extracted cells at the typical and slow corners
 liberty: extract
@@ -74,7 +75,7 @@ row4: views
 	rm -f $(BUILD)/row4/row4.odb $(BUILD)/row4/row4.def $(BUILD)/row4/row4.gds
 	flow/row4/views.sh $(ROW4_NETLIST) $(BUILD) $(TECH_LEF)
 	mkdir -p $(BUILD)/row4
-	ROW4_NETLIST=$(ROW4_NETLIST) ROW4_LEF=$(BUILD)/lef ROW4_OUT=$(BUILD)/row4 ROW4_UTILISATION=$(ROW4_UTILISATION) \
+	ROW4_NETLIST=$(ROW4_NETLIST) ROW4_LEF=$(BUILD)/lef ROW4_LIBERTY=lib/gecas16__tt_027C_1v80.lib ROW4_OUT=$(BUILD)/row4 ROW4_UTILISATION=$(ROW4_UTILISATION) \
 	    $(TIMED) openroad -no_init -exit -log $(BUILD)/row4/pnr.log flow/row4/pnr.tcl
 	$(TIMED) $(PYTHON_EXE) flow/row4/gds.py --def $(BUILD)/row4/row4.def --tech-lef $(TECH_LEF) \
 	    --lef $(BUILD)/lef --gds $(BUILD)/gds --map flow/row4/sky130.map --out $(BUILD)/row4/row4.gds

@@ -2,7 +2,8 @@
 
 # Make rows of gecas16 sites
 # The margin leaves room for the rails, which reach 0.48 um past the outer rows, and for the pins.
-initialize_floorplan -site gecas16 -utilization $utilisation -aspect_ratio 1 -core_space 5.44
+# It is one row high and 12 sites wide, so the core's corner lies on the site grid.
+initialize_floorplan -site gecas16 -utilization $utilisation -aspect_ratio 1 -core_space {5.44 5.44 5.52 5.52}
 
 # Make the tracks
 # The technology LEF's pitches and offsets, with li1 and met2 on the site centres.

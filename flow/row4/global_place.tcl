@@ -1,3 +1,3 @@
 # Global placement
 
-global_placement -density 0.6
+global_placement -density 0.7

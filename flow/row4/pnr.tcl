@@ -1,7 +1,7 @@
 # Place and route of row4
 
 set flow [file dirname [file normalize [info script]]]
-foreach name {ROW4_NETLIST ROW4_LEF ROW4_OUT ROW4_UTILISATION PDK_ROOT PDK} {
+foreach name {ROW4_NETLIST ROW4_LEF ROW4_LIBERTY ROW4_OUT ROW4_UTILISATION PDK_ROOT PDK} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "row4: environment variable $name is not set"
         exit 1
@@ -9,6 +9,7 @@ foreach name {ROW4_NETLIST ROW4_LEF ROW4_OUT ROW4_UTILISATION PDK_ROOT PDK} {
 }
 set netlist $::env(ROW4_NETLIST)
 set lef_folder $::env(ROW4_LEF)
+set liberty $::env(ROW4_LIBERTY)
 set out $::env(ROW4_OUT)
 set utilisation $::env(ROW4_UTILISATION)
 set tech_lef $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

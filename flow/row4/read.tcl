@@ -5,6 +5,7 @@ read_lef $lef_folder/gecas16.lef
 foreach lef [lsort [glob -nocomplain $lef_folder/gecas16__*.lef]] {
     read_lef $lef
 }
+read_liberty $liberty
 if {![file exists $netlist]} {
     error "missing netlist $netlist"
 }

@@ -6,8 +6,6 @@ cd "$(dirname "$0")/../.."
 netlist=${ROW4_NETLIST:-flow/row4/row4.v}
 hand=${ROW4_HAND:-tests/cases/row4_hand.txt}
 python=${PYTHON_EXE:-python3}
-# Folders searched after verilog/ for models that verilog/ does not hold yet
-extra_models=${ROW4_EXTRA_MODELS:-}
 
 for tool in iverilog vvp "$python"; do
     if ! command -v "$tool" > /dev/null; then
@@ -39,28 +37,13 @@ echo "row4: stage check self-test"
 echo "row4: stage check of $netlist"
 "$python" tests/row4/stages.py "$netlist"
 
-# Name the folder of every cell model
+# Check that every cell has its model
 libraries=(-y verilog)
-IFS=: read -r -a extra_folders <<< "$extra_models"
-for folder in "${extra_folders[@]}"; do
-    [ -n "$folder" ] && libraries+=(-y "$folder")
-done
 for cell in $(grep -oE '^\s*gecas16__[a-z0-9_]+' "$netlist" | sort -u); do
-    if [ -f "verilog/$cell.v" ]; then
-        continue
-    fi
-    found=""
-    for folder in "${extra_folders[@]}"; do
-        if [ -n "$folder" ] && [ -f "$folder/$cell.v" ]; then
-            found=$folder/$cell.v
-            break
-        fi
-    done
-    if [ -z "$found" ]; then
-        echo "row4: no model of $cell in verilog/${extra_models:+ or $extra_models}"
+    if [ ! -f "verilog/$cell.v" ]; then
+        echo "row4: no model of $cell in verilog/"
         exit 1
     fi
-    echo "row4: $cell is not in verilog/, taken from $found"
 done
 
 # Compile; the testbench comes first so the netlist takes its timescale

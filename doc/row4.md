@@ -93,7 +93,6 @@ The script then compiles the testbench `tests/row4/row4_tb.v` with the netlist a
 |---|---|---|
 | `ROW4_NETLIST` | `flow/row4/row4.v` | netlist under test |
 | `ROW4_HAND` | `tests/cases/row4_hand.txt` | hand-worked vectors |
-| `ROW4_EXTRA_MODELS` | empty | folders, separated by colons, searched after `verilog/` for models that it does not hold |
 
 The hand-worked file `tests/cases/row4_hand.txt` gives one `vector` line per cycle from cycle 0 (x, y2, y1, y0 in binary) and `expect` lines that give every output in a named cycle (p0, p1, s2, c2, x_out, y2_out, MSB first). Its comments show how each value was worked out. The three worked vectors sit between zero vectors, so an output taken one cycle early or late reads a neighbour and fails.
 
