@@ -222,6 +222,35 @@ def gate_capacitance(netlist_text, cell, pin):
     return estimate, devices
 
 
+def wiring_capacitance(netlist_text, cell, pin, opposite):
+    """The extracted capacitors on a pin in farads, each once, and twice where
+    its other end is a net in opposite, which moves the other way over the edge.
+    Returns the sum and the capacitors counted."""
+    inside, total, count = False, 0.0, 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if not inside or words[0].lower() == ".ends":
+            inside = False
+            continue
+        if words[0][0].upper() != "C" or pin not in words[1:3]:
+            continue
+        if len(words) < 4:
+            raise Failure(f"{cell}: capacitor {words[0]} has no value")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise Failure(f"{cell}: capacitor {words[0]} has the value '{words[3]}'") from None
+        other = words[2] if words[1] == pin else words[1]
+        total += value * (2 if other in opposite else 1)
+        count += 1
+    return total, count
+
+
 def leakage(library, cell, when):
     body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
     for _, text in groups(body, "leakage_power"):
@@ -372,10 +401,13 @@ def static_checks(library, extracted, folder):
 
     # Input capacitance of the inverter against the gate capacitance of its devices
     netlist = extracted / f"{INVERTER}.spice"
-    estimate, devices = gate_capacitance(netlist.read_text(), INVERTER, "A")
+    gates, devices = gate_capacitance(netlist.read_text(), INVERTER, "A")
+    wiring, capacitors = wiring_capacitance(netlist.read_text(), INVERTER, "A", {"Y"})
+    estimate = gates + wiring
     _, text = pin_group(library, INVERTER, "A")
     stated_cap = float(attribute(text, "capacitance"))
-    print(f"liberty_checks {INVERTER} A: {devices} gates, hand estimate {estimate * 1e15:.3f} fF")
+    print(f"liberty_checks {INVERTER} A: {devices} gates {gates * 1e15:.3f} fF, {capacitors} extracted capacitors "
+          f"{wiring * 1e15:.3f} fF, hand estimate {estimate * 1e15:.3f} fF")
     results.append(near(f"{INVERTER} A capacitance (fF)", stated_cap * 1e3, estimate * 1e15, 0.25, labels=("Liberty", "hand estimate")))
 
     # Energy of both edges at the rated load, and delay at the row's clock net
@@ -575,7 +607,16 @@ def self_test():
         passed = False
     else:
         print(f"self-test gate capacitance: {estimate * 1e15:.3f} fF from the two gates on A")
+    wired = netlist.replace(".ends", "C0 A VGND 1e-16\nC1 Y A 2e-16\nC2 VPB VGND 5e-16\n.ends")
+    wiring, capacitors = wiring_capacitance(wired, "inv", "A", {"Y"})
+    if capacitors != 2 or not math.isclose(wiring, 5e-16, rel_tol=1e-9):
+        print(f"self-test wiring capacitance: {capacitors} capacitors, {wiring:e} F against 5e-16 F")
+        passed = False
+    else:
+        print(f"self-test wiring capacitance: {wiring * 1e15:.3f} fF, the capacitor to Y counted twice")
     more += [
+        ("a capacitor without a value", lambda: wiring_capacitance(wired.replace("C0 A VGND 1e-16", "C0 A VGND"), "inv", "A", {"Y"})),
+        ("a garbled capacitor value", lambda: wiring_capacitance(wired.replace("1e-16", "1e-16f"), "inv", "A", {"Y"})),
         ("a pin that no gate takes", lambda: gate_capacitance(netlist, "inv", "C")),
         ("a cell that is not in the netlist", lambda: gate_capacitance(netlist, "buf", "A")),
         ("a device of another model", lambda: gate_capacitance(netlist.replace("pfet_01v8 w=2", "pfet_01v8_hvt w=2"), "inv", "A")),

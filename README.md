@@ -6,7 +6,7 @@ Gecas is a SKY130 standard-cell library of clocked-CMOS (C2MOS) and DCVS cells f
 
 ## Cells
 
-The cells below are drawn and signed off today. The static support cells and the comparison cells are listed in `signoff/pending` until they are drawn.
+The cells below are drawn and signed off today. The comparison cells `nor2_1` and `tglat_1` are listed in `signoff/pending` until they are drawn.
 
 | Cell | Pins | Function | Sites | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|---|---|
@@ -18,10 +18,15 @@ The cells below are drawn and signed off today. The static support cells and the
 | `gecas16__c2nor2_2` | A, B, C, CB, Y | as `c2nor2_1`, two fingers of every device | 7 | 3.220 | 5.440 | 17.517 |
 | `gecas16__c2xor2_1` | A, A_N, B, B_N, C, CB, X, X_N | X = A ^ B and X_N = !(A ^ B), clocked as the latch, with A_N and B_N the complements of A and B | 11 | 5.060 | 5.440 | 27.526 |
 | `gecas16__c2xor2_2` | A, A_N, B, B_N, C, CB, X, X_N | as `c2xor2_1`, two fingers of every device | 20 | 9.200 | 5.440 | 50.048 |
+| `gecas16__inv_1` | A, Y | Y = !A | 3 | 1.380 | 5.440 | 7.507 |
+| `gecas16__inv_4` | A, Y | Y = !A, two fingers of each device | 3 | 1.380 | 5.440 | 7.507 |
+| `gecas16__buf_8` | A, X | X = A, one input finger and four output fingers | 6 | 2.760 | 5.440 | 15.014 |
+| `gecas16__clkinv_16` | A, Y | Y = !A, eight fingers of each device, the C and CB drivers of a row | 9 | 4.140 | 5.440 | 22.522 |
+| `gecas16__tie_1` | HI, LO | HI = 1, LO = 0 | 3 | 1.380 | 5.440 | 7.507 |
 | `gecas16__tap_1` | none | ntap to VPWR, ptap to VGND | 1 | 0.460 | 5.440 | 2.502 |
 | `gecas16__fill_1`, `_2`, `_4`, `_8` | none | filler | 1, 2, 4, 8 | 0.46 to 3.68 | 5.440 | 2.502 to 20.019 |
 
-Every cell has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets (commit 4fb3918).
+Every cell has the supply pins VPWR and VGND. The logic cells and fillers also have the body pins VPB (nwell) and VNB (substrate), as the kit's cells do. The areas are sign-off's `area_um2` figures of the run recorded under Budgets (commit 4fb3918), and those of the five static cells of a sign-off run on commit 39f2f26.
 
 Because every C2MOS gate is also a latch, the kit's nearest cells are compared both alone and together with the kit's latch `sky130_fd_sc_hd__dlxtn` (12 sites at drive 1, 13 at drive 2). The Gecas figures are sign-off's `area_um2` in the clean-clone CI run of commit 4fb3918, and the kit's figures are the SIZE lines of its LEF, on its 2.72 um row of the same 0.46 um sites. The kit's `xor2` has one output, and the Gecas XOR gives both X and X_N.
 
@@ -60,6 +65,30 @@ The nfet network has four nodes of odd degree (X, X_N, tx and txn), so it takes 
 
 `c2xor2_2` holds two fingers of every device on 20 sites, again in two strips. The first is tx0, CB, X, CB, tx1, and the second is txn0, CB, X_N, CB, txn1 followed by both trees, which share their ground contacts. The four tree ties take met1 tracks 2 to 5, and the pfet ties tracks 12 and 13. The pins are X on the second site column, CB on the fourth, X_N on the fifth, A on the seventh, C on the eighth, A_N on the tenth, B_N on the fourteenth and B on the fifteenth. A rises from its band at the first A pad to track 8, clear of the tie tracks, and the txn0 tie lands 50 nm left of its tree contact, so that a via pad on the B_N pin at track 3 keeps 0.15 um from it.
 
+### Static support cells
+
+The static cells have fixed finger counts and committed width vectors that are not sized by the loop: `inv_1` takes a 1.00 um pfet and a 0.64 um nfet, and every finger of `inv_4`, `buf_8` and `clkinv_16` is at the template's widest, 1.96 and 1.30 um. `tie_1` takes two 0.42 um devices.
+
+`inv_1` holds its Y contact on the second site column, with its gate and supply contact to the right, so the first site column carries no diffusion. The A pin runs the whole first column, and its pad sits at the cell's left side in the middle contact row, joined to the gate by a poly bar that passes under the Y run. Y is the run that joins the two drains on the second column, widened to 0.36 um over the gate.
+
+`inv_4` places two fingers of each device about one Y contact on the second site column, with the supply contacts on the first and third. A bar in the middle row joins both gates to a pad at the left side, and the A pin is the first site column between the rows. Y is the 0.33 um drain run on the second column.
+
+`clkinv_16` holds eight fingers on nine sites. The Y contacts lie on the second, fourth, sixth and eighth site columns, and the supply contacts between them sit 0.25 um from their gates, so that each Y contact falls on a site centre. Each Y run is a pin stripe 0.37 to 0.41 um wide, and met1 straps on tracks 2 and 13 join the four runs above the nfets and below the pfets. A bar in the middle row joins the eight gates. A is padded on the third, fifth and seventh site columns, each pad spanning the two gates beside it, and the pads are joined over met1 on track 8.
+
+`buf_8` puts the input inverter and the four output fingers in one strip on six sites. The strip runs from the internal node's contact to the A gate and a supply contact that both stages share, then two output fingers about each X contact with a supply contact between the pairs. Because the stages may differ in width, the A gate and the first output gate are 0.475 um apart across the shared contact. Both X stripes span the cell, and met1 straps on tracks 2 and 13 join them. A is padded right of its gate in the middle row, and the internal node crosses the rows at the left side and reaches the pad on the output gates' bar over met1 on track 9.
+
+`tie_1` holds the pfet (VPWR to HI, gate LO) in the left of its row and the nfet (LO to VGND, gate HI) in the right of its own, with both supply contacts on the second site column. HI runs up the first site column and LO up the third. Each device's gate is held on by the other's output. In the opposite state both devices are off and their leakage moves both nodes toward the right one; no power-up transient of the tie was simulated.
+
+The free met1 tracks below, by the rule of Pin access, are the same at the committed vector, the uniform start, the widest fingers and both width-step cases. `buf_8`'s width-step cases hold a step between its two stages, and the other static cells hold their committed vector there.
+
+| Pin | Free met1 tracks |
+|---|---|
+| `inv_1` A and Y, `inv_4` Y, `tie_1` HI and LO | 2 to 13 |
+| `inv_4` A, `buf_8` A | 5 to 8 |
+| `buf_8` X | 2, 4 to 11, 13 |
+| `clkinv_16` A | 5, 6 and 8, on each of its three stripes |
+| `clkinv_16` Y | 2, 4 to 11, 13 |
+
 ### Footprints
 
 A cell's width is set by the diffusion strips of its gate columns. Inside areaid.sc a diffusion licon keeps 0.05 um from a gate (licon.11a) and sits 0.04 um inside the diffusion's end (licon.5a), so a strip ends 0.335 um past its last gate's centre. Gates of equal width are 0.36 um apart with no contact between them (poly.2) and 0.42 um across a contact. The loop sizes the data and the clock devices apart, and two devices of different width next to each other are 0.475 um apart, because the wider one's diffusion reaches 0.25 um past its gate over its whole width (poly.7) and the narrower one's poly keeps 0.075 um from it (poly.4). Diffusion keeps 0.135 um from both cell edges (half of difftap.3), and two strips keep 0.27 um apart. Every footprint holds the widest finger of every group (1.325 um nfets, 1.96 um pfets), so no cell's ladder is cut, and a width step in every series pair in both directions. `make widest` checks both.
@@ -72,6 +101,10 @@ A cell's width is set by the diffusion strips of its gate columns. Inside areaid
 | `c2nand2_2`, `c2nor2_2` | two such halves about one Y contact | 3.160 | 7 | 7 |
 | `c2xor2_1` | 10 nfets in two strips (see XOR2) | 5.055 | 11 | 11 |
 | `c2xor2_2` | 20 nfets in two strips | 9.015 | 20 | 20 |
+| `inv_1`, `tie_1` | supply, gate, output | 0.940 | 3 | 3 |
+| `inv_4` | supply, A, Y, A, supply | 1.360 | 3 | 3 |
+| `buf_8` | internal node, A, supply, then four output gates about two X contacts | 2.675 | 6 | 6 |
+| `clkinv_16` | eight gates about four Y contacts | 3.880 | 9 | 9 |
 
 The latch does not reach the 3 sites asked for, nor `c2lat_2` 5. A latch strip puts its D and C gates in series with no contact between them, so each width step costs its full 0.475 um. `c2lat_1` needs 1.145 um of diffusion between the keep-outs, and 3 sites leave 1.11 um. `c2lat_2` needs 2.04 um, and 5 sites leave 2.03 um. With the data and clock devices of a stack kept equal in width, the latch would fit 3 sites and `c2lat_2` 5, but the loop would then lose a group of each stack. Both cases stand in `signoff/pending`.
 
@@ -92,7 +125,7 @@ Nfets grow up from y = 0.27 um and pfets down from y = 5.07 um. Between them lie
 
 ### Pin access
 
-A router reaches an li1 pin through the kit's li1-to-met1 via, an mcon under a met1 pad of 0.29 by 0.23 um (`L1M1_PR` in the kit's technology LEF, or the same pad turned). A met1 track is free for a pin where it is one of tracks 2 to 13 (tracks 0, 1, 14 and 15 lie under or against the rails), the pin's li1 stripe covers the mcon at the stripe's centre, and the pad in at least one of its two orientations keeps 0.14 um (m1.2, measured corner to corner) from the cell's met1. Met1 of the pin's own net may touch or overlap the pad, which then merges with it, but not stand closer than 0.14 um without touching it. Every signal pin of every C2MOS cell reaches at least two free tracks at the uniform start, at the widest fingers and at both width steps, and the unit test `signal_pins_reach_two_free_tracks_at_every_vector` in `src/cells/mod.rs` counts them with the rule in `src/cells/access.rs`.
+A router reaches an li1 pin through the kit's li1-to-met1 via, an mcon under a met1 pad of 0.29 by 0.23 um (`L1M1_PR` in the kit's technology LEF, or the same pad turned). A met1 track is free for a pin where it is one of tracks 2 to 13 (tracks 0, 1, 14 and 15 lie under or against the rails), the pin's li1 stripe covers the mcon at the stripe's centre, and the pad in at least one of its two orientations keeps 0.14 um (m1.2, measured corner to corner) from the cell's met1. Met1 of the pin's own net may touch or overlap the pad, which then merges with it, but not stand closer than 0.14 um without touching it. Every signal pin of every sized cell reaches at least two free tracks at the uniform start, at the widest fingers and at both width steps, and the unit test `signal_pins_reach_two_free_tracks_at_every_vector` in `src/cells/mod.rs` counts them with the rule in `src/cells/access.rs`.
 
 A placement and routing probe of a 71-cell block found three pins with a single usable track or access point, and OpenROAD's pin access showed a fourth, whose li1 reached its own met1 strap and one track too close to the strap's mcon. All four are redrawn:
 
@@ -158,26 +191,26 @@ The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w
 | `gecas site` | `build/lef/gecas16.lef` |
 | `gecas schematic [CELL ...]` | `build/spice/CELL.spice` |
 | `gecas liberty [CELL ...]` | `build/lib/gecas16__tt_027C_1v80.lib` and `build/lib/gecas16__ss_125C_1v60.lib`, from ngspice runs on `build/extracted/CELL.spice` |
-| `gecas verilog --liberty FILE [CELL ...]` | `build/verilog/CELL.v`, behavioural models, with a specify block in each clocked cell |
+| `gecas verilog --liberty FILE [CELL ...]` | `build/verilog/CELL.v`, behavioural models, with a specify block in each clocked and static cell but the tie |
 | `gecas array` | `build/gds/gecas16__array.gds`, every cell in every orientation, for the readback test |
 | `gecas shapes`, `gecas cells`, `gecas uniform` | the drawn rectangles, the cells and their sizes, the uniform-start vectors, on standard output |
 
 Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, `--kit NAME` picks another kit under `$PDK_ROOT`, and `--liberty FILE` names the typical-corner Liberty file that the models take their delays from. `gecas liberty` also takes `--corner NAME` (repeatable, a corner of `--limits FILE`, which is `signoff/gecas.limits.toml` by default), `--extracted DIR` (default `build/extracted`) and `--jobs N` (ngspice sessions at once, by default the machine's cores).
 
-The Makefile runs these in order. `make` draws the views, `make extract` extracts the clocked cells with `signoff extract`, `make liberty` characterises them, and `make models` writes the Verilog models from the typical library. `make committed` copies the rebuilt LEF, Liberty and Verilog over `lef/`, `lib/` and `verilog/`, which sign-off compares with the rebuilt ones (Liberty figures within 1 %).
+The Makefile runs these in order. `make` draws the views, `make extract` extracts the clocked and static cells with `signoff extract`, `make liberty` characterises them, and `make models` writes the Verilog models from the typical library. `make committed` copies the rebuilt LEF, Liberty and Verilog over `lef/`, `lib/` and `verilog/`, which sign-off compares with the rebuilt ones (Liberty figures within 1 %).
 
 Every clocked model carries a specify block with the delays of the Liberty file that `--liberty` names, so the Verilog and the Liberty cannot disagree. Each path `(R => O)` takes `cell_rise` and `cell_fall` of the timing groups on O related to R, and where several `when` groups give the same arc, each edge takes the larger value. Each `$setuphold` takes the larger of `rise_constraint` and `fall_constraint` from the setup group and from the hold group of one pin and clock edge, and a setup without its hold stops `gecas`. Every value is read at one point of the table, which must be on its grid because nothing is interpolated:
 
 | Table | index_1 | index_2 |
 |---|---|---|
-| `cell_rise`, `cell_fall` | 0.15 ns | 0.005 pF at drive 1, 0.01 pF at drive 2 |
+| `cell_rise`, `cell_fall` | 0.15 ns | the rated load, 5 fF per unit of drive (5 fF at drive 1, 10 fF at drive 2, 80 fF for `clkinv_16`) |
 | `rise_constraint`, `fall_constraint` | 0.15 ns | 0.15 ns |
 
-A clocked cell without `--liberty`, a cell missing from the file, a missing table, a point off the grid or a file that does not parse stops `gecas` with a message that names the file and the cell or line at fault, and nothing is written. The tap and fill models have no specify block.
+A clocked cell without `--liberty`, a cell missing from the file, a missing table, a point off the grid or a file that does not parse stops `gecas` with a message that names the file and the cell or line at fault, and nothing is written. The tie, tap and fill models have no specify block.
 
 ## Characterisation
 
-`gecas liberty` characterises the eight clocked cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, `A^B`), Y or X as `IQ` and X_N as `IQN`. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
+`gecas liberty` characterises the eight clocked cells and the five static cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, `A^B`), Y or X as `IQ` and X_N as `IQN`. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
 
 | Entry | Index | Definition |
 |---|---|---|
@@ -235,6 +268,55 @@ The table gives the clock-to-output delays at 150 ps edges and the rated load (5
 
 For the XOR the output is X and the data pin A. Every cell is still at its uniform start, and the rising outputs of the NOR2 and XOR2 cells are far beyond the specification's 300 and 450 ps at `ss_125C_1v60`. Meeting them is the sizing loop's task, and the `gecas:spec` rows stay open until it lands. A setup that is as long as the rising delay is expected here, because the output node itself stores the value and must have settled before C closes it.
 
+### Static cells
+
+`inv_1`, `inv_4` and `clkinv_16` (Y = !A) and `buf_8` (X = A) are combinational cells with no latch group and one `combinational` arc from A, negative unate in the inverters and positive in the buffer, with the delay, slew and output energy definitions above. Every edge of A switches the output, so A has a capacitance and no internal power of its own, and leakage is given with A low and with A high. A static cell's loads are the base axis times its drive, so every table reaches eight times its rated load of 5 fF per unit of drive. `clkinv_16` drives a row's clock net of about 120 fF of clock pins and its wire, and `buf_8` about 30 fF.
+
+| Cell | Loads (fF) | `max_capacitance` (fF) |
+|---|---|---|
+| `inv_1` | 0.5, 2, 5, 10, 40 | 40 |
+| `inv_4` | 2, 8, 20, 40, 160 | 160 |
+| `buf_8` | 4, 16, 40, 80, 320 | 320 |
+| `clkinv_16` | 8, 32, 80, 160, 640 | 640 |
+
+The tie `tie_1` has the outputs HI (function "1") and LO (function "0"), no arc and no `max_capacitance`. Each of its devices is held on with no voltage across it, so its one leakage state is 0. Leakage below 1 fW of either sign is taken as none in every cell.
+
+The table gives the static cells at 150 ps edges and the rated load, from the committed `lib/` of commit 8433c7e.
+
+| Cell | Corner | Load (fF) | A to output rise (ps) | Fall (ps) | Rise slew (ps) | Fall slew (ps) | A (fF) |
+|---|---|---|---|---|---|---|---|
+| `inv_1` | tt | 5 | 101.4 | 74.5 | 76.9 | 53.4 | 3.77 |
+| `inv_4` | tt | 20 | 93.4 | 62.3 | 71.7 | 48.4 | 9.43 |
+| `buf_8` | tt | 40 | 142.3 | 171.9 | 53.6 | 40.6 | 4.97 |
+| `clkinv_16` | tt | 80 | 94.1 | 62.9 | 72.1 | 48.6 | 38.18 |
+| `inv_1` | ss | 5 | 115.4 | 105.1 | 87.2 | 63.0 | 3.75 |
+| `inv_4` | ss | 20 | 105.5 | 89.0 | 80.1 | 56.3 | 9.35 |
+| `buf_8` | ss | 40 | 187.9 | 214.4 | 69.6 | 57.6 | 4.94 |
+| `clkinv_16` | ss | 80 | 106.4 | 89.7 | 80.5 | 56.5 | 37.87 |
+
+`buf_8` falls slower than it rises because its single input finger drives four output fingers. The inverters take standard pfets, so `inv_1` leaks 0.58 nW at `tt_027C_1v80` with A high.
+
+## Row4 block
+
+`row4` is the library's demonstration block: a 4-bit slice of the top of the paper's carry-save array multiplier, with its partial-product gates, a row of half-adders and a row of full-adders in alternating clock phases, built from every row cell of the library. `doc/row4.md` describes its netlist `flow/row4/row4.v`, the stage and valid phase of every output, its cell counts and its testbench. The block takes the complementary clocks CK and CK_N, and two `clkinv_16` cells drive the clock nets, each with 114 clock pins.
+
+`make row4` places and routes it with OpenROAD on the kit's technology LEF and the library's LEF in `build/lef`, reading the committed typical Liberty, and merges the routed DEF with the cells' layouts in KLayout into `build/row4/row4.gds`. Sign-off's routed check then runs DRC and LVS on that GDS, and checks that the block holds every row cell as it is now drawn. The flow is one short Tcl file a step under `flow/row4/`, which `flow/row4/pnr.tcl` runs in order. Each step prints its name when it starts, and a step that fails stops the run with its name. `flow/row4/views.sh` first checks that the netlist and the LEF and GDS of every cell that it names are there.
+
+| Step | Setting |
+|---|---|
+| Floorplan | site `gecas16`, utilisation 50 % (`ROW4_UTILISATION`), aspect ratio 1, a margin of one row and 12 sites |
+| Tracks | met1 horizontal at 0.34 um from 0.17 um, li1 and met2 vertical on the site centres, met3 to met5 at the technology LEF's pitches; signals routed on met1 to met5 |
+| Taps | `gecas16__tap_1` at `-distance 7`, snapped to 15 sites (6.9 um) |
+| Pins | met2 on the top and bottom edges, met3 on the sides, placed beside the cells they reach after a first placement |
+| Power grid | met1 rails 0.96 um wide on the cells' own rails, joined by 1.6 um met4 straps at a 27.6 um pitch that carry the VPWR and VGND pins |
+| Placement | global placement at target density 0.7, then detailed placement |
+| Routing | global routing, then detailed routing on 2 threads with seed 42 and at most 64 iterations; any violation left fails the step |
+| Fill | `gecas16__fill_8`, `_4`, `_2` and `_1`, then a placement check |
+
+OpenROAD's `tapcell` puts a tap every distance in the bottom and top rows and every twice that in the inner rows, with the first tap of a row alternately one or two distances from its start. At 6.9 um every point of every row therefore lies within 13.8 um of a tap in its own row, inside the kit's 15 um latch-up distance, without counting on the taps of the row that shares its well. That spacing was measured on a routed DEF of the stand-in netlist by a script that is not kept.
+
+In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows, and held 346 instances: the 135 cells of the netlist, 48 taps and 163 fillers. The detailed router left no violation, with 2,404 um of wire (met1 1,492, met2 829, met3 86) and 899 vias. Sign-off's routed check passed every item: each of the 18 row cells used as now drawn, no violation in KLayout's or Magic's DRC, and LVS of the whole block, 857 devices, against the cells' schematics. OpenROAD warns only that the router skips the technology LEF's enclosure rules without a cut class (DRT-0349), and that the two clock nets are large (DRT-0120).
+
 ## Tests
 
 | Test | What it checks |
@@ -243,7 +325,9 @@ For the XOR the output is X and the data pin A. Every cell is still at its unifo
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, and the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, simulated apart from `gecas liberty` (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load |
-| `make widest` | DRC, LVS, abutment and LEF of every C2MOS cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
+| `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the hand-worked vectors of `tests/cases/row4_hand.txt`, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
+| `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
+| `make widest` | DRC, LVS, abutment and LEF of every sized cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |
 
 Magic derives the implants, npc and markers when it writes GDS, so the Magic readback compares the layers that it paints (diff, tap, poly, licon1, li1, mcon, met1, nwell) and says so when it runs.
