@@ -33,8 +33,13 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - high
      - XOR paths are padded with ``c2lat`` stages fed from X_N, and the row's
        document lists each output's stage and valid phase.
-     - The ``row4`` testbench, each output at its own latency. Not built yet
-       (``library:review:2``).
+     - The ``row4`` testbench (``tests/row4/run.sh``, run by ``make check``),
+       which checks each output at its own latency against a reference adder
+       over 2,000 random vectors and three vectors worked by hand, with a zero
+       vector on each side so that an output one cycle early or late fails.
+       A copy of the testbench of commit afdb5b8 that took the stage-8
+       latency one cycle short failed 1,986 of 2,010 vectors. The stage check ``tests/row4/stages.py`` holds every
+       cell's inputs to one stage and its C and CB pins to its phase.
    * - 3
      - The contention corners named sf as the weak-nfet corner. In the
        combined models fs has the weak nfets, and the uniform XOR reads 0.31
@@ -112,7 +117,9 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - The row takes CK and CK_N, and two equally loaded CLKINV_16 cells
        drive C and CB.
      - The ``rowclock`` bench on the extracted clock nets. Not built yet
-       (``library:review:9``).
+       (``library:review:9``). The row as built takes CK and CK_N, and each
+       ``clkinv_16`` drives 114 clock pins, 118.0 fF on ``clk_c`` and 125.0 fF on ``clk_cb``
+       by the typical Liberty before wiring (``tests/row4/stages.py``).
    * - 10
      - A uniform ``c2lat`` holding a 1 stays at 1.947 V after 1.9 ms at
        ``ff_125C_1v95``, so a crossing measure fails and voids the run.
