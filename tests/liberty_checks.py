@@ -188,12 +188,9 @@ def interpolated(table, first, second):
             + u * (1 - v) * values[i + 1][j] + u * v * values[i + 1][j + 1])
 
 
-def gate_capacitance(netlist_text, cell, pin):
-    """Hand estimate of a pin's capacitance over a full edge in farads, from the
-    devices whose gate it is: the gate over the channel once, the source overlap
-    once, and the drain overlap twice, because an inverting output moves the
-    other way. Returns the estimate and the devices counted."""
-    inside, estimate, devices = False, 0.0, 0
+def subcircuit(netlist_text, cell):
+    """The split lines of one subcircuit's body."""
+    inside = False
     for line in netlist_text.splitlines():
         words = line.split()
         if not words:
@@ -204,6 +201,16 @@ def gate_capacitance(netlist_text, cell, pin):
         if not inside or words[0].lower() == ".ends":
             inside = False
             continue
+        yield words
+
+
+def gate_capacitance(netlist_text, cell, pin):
+    """Hand estimate of a pin's capacitance over a full edge in farads, from the
+    devices whose gate it is: the gate over the channel once, the source overlap
+    once, and the drain overlap twice, because an inverting output moves the
+    other way. Returns the estimate and the devices counted."""
+    estimate, devices = 0.0, 0
+    for words in subcircuit(netlist_text, cell):
         if words[0][0].upper() not in "XM" or len(words) < 6 or words[2] != pin:
             continue
         model = words[5]
@@ -226,17 +233,8 @@ def wiring_capacitance(netlist_text, cell, pin, opposite):
     """The extracted capacitors on a pin in farads, each once, and twice where
     its other end is a net in opposite, which moves the other way over the edge.
     Returns the sum and the capacitors counted."""
-    inside, total, count = False, 0.0, 0
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if not inside or words[0].lower() == ".ends":
-            inside = False
-            continue
+    total, count = 0.0, 0
+    for words in subcircuit(netlist_text, cell):
         if words[0][0].upper() != "C" or pin not in words[1:3]:
             continue
         if len(words) < 4:

@@ -96,7 +96,7 @@ The script then compiles the testbench `tests/row4/row4_tb.v` with the netlist a
 
 The hand-worked file `tests/cases/row4_hand.txt` gives one `vector` line per cycle from cycle 0 (x, y2, y1, y0 in binary) and `expect` lines that give every output in a named cycle (p0, p1, s2, c2, x_out, y2_out, MSB first). Its comments show how each value was worked out. The three worked vectors sit between zero vectors, so an output taken one cycle early or late reads a neighbour and fails.
 
-At commit afdb5b8 the run printed `row4: 4028 passed, 0 failed` (2,010 vectors, 7 hand cycles and 2,011 cycles of XOR complement checks) in 2.1 s of wall time, of which the simulation took 1.6 s. That run took the models of `inv_1`, `inv_4`, `buf_8`, `clkinv_16` and `tie_1` from stand-ins outside the repository, because those cells have no model yet, and the script names every model that it takes from outside `verilog/`.
+At commit 8433c7e, with every model from `verilog/`, the run printed `row4: 4028 passed, 0 failed` (2,010 vectors, 7 hand cycles and 2,011 cycles of XOR complement checks), and the simulation took 1.4 s.
 
 ## Limits
 
@@ -105,3 +105,7 @@ The cell models evaluate on C alone and ignore CB, and the XOR models ignore A_N
 Icarus Verilog does not simulate the `$setuphold` checks of the models and prints a warning for each. The testbench shows the logic and the latencies at a 10 ns period with the models' typical delays. It does not show timing margins or the C and CB skew that the row's static inverters are exposed to.
 
 The constant inputs of bit 3 make c1[3], the h of bit 3 and c2[3] always 0, and s2[3] equal to pp2[3]. The XOR `fa3_s5_xor` therefore only ever sees constant inputs, and the carry cells of bit 3 never switch in any vector.
+
+## Place and route
+
+`make row4` places and routes the block with OpenROAD on the gecas16 site and merges its GDS in KLayout, and sign-off's routed check runs DRC and LVS on the result. The README's section Row4 block gives the flow's settings and the figures of its last recorded run.
