@@ -151,7 +151,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef` and `build/spice`. `make check` runs the unit tests and the writers' readback, rebuilds the views, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), extracts and characterises the clocked cells (`build/lib`) and writes their models (`build/verilog`), reads the views into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, simulates five Liberty figures again, then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef` and `build/spice`. `make check` runs the unit tests and the writers' readback, rebuilds the views, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), extracts and characterises the clocked and static cells (`build/lib`) and writes their models (`build/verilog`), places and routes the row4 block (`make row4`) and runs its testbench (`make row4-sim`), reads the views into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, tests the row flow's error paths, simulates the Liberty figures of Characterisation again, then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -398,17 +398,18 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 24.6 | 79.0 |
-| Unit tests and readback | (in the above) | 18.5 | 48.0 |
-| Draw, schematics, extraction, view reading | 3 | 16.4 | 23.4 |
-| Widest fingers and width steps, three sign-off runs | | 47.7 | 137.1 |
-| Characterisation, 2 corners | 45 | 177.0 | 1387.4 |
-| Second simulation of Liberty figures | | 85.7 | 85.5 |
-| `signoff run`, whole, with the three faults | 50 | 151.9 | 699.1 |
-| Row netlist test, place and route | 5 | not built yet | |
-| Whole `.ci/run` | 109 | 523.3 | 2461.1 |
+| Install and build | 6 | 31.4 | 92.6 |
+| Unit tests and readback | (in the above) | 30.8 | 70.5 |
+| Draw, schematics, extraction, view reading | 3 | 17.9 | 28.1 |
+| Widest fingers and width steps, three sign-off runs | | 69.8 | 189.1 |
+| Characterisation, 2 corners | 45 | 252.3 | 1762.6 |
+| Second simulation of Liberty figures | | 142.5 | 140.8 |
+| `make row4`, place and route and GDS merge | 5 | 45.5 | 58.6 |
+| Row testbench and the flow's error test | (in the above) | 33.2 | 39.0 |
+| `signoff run`, whole, with the three faults | 50 | 248.2 | 925.7 |
+| Whole `.ci/run` | 109 | 873.3 | 3306 |
 
-The figures come from `.ci/run` on a clean clone of commit 2acfdbf, with an empty HOME, on this project's 8-core machine. The whole run used 41.0 CPU-minutes, 23.1 of them in characterisation and 11.7 in sign-off, so on a 2-core machine it needs about 21 minutes. Characterisation ran 412 ngspice sessions on 8 workers. In the run of commit 8b92c8b, which ran the same sessions, the setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs, and the delay tables took 22 %, in 3,800 transients of about 90 ms. The OpenROAD pin-access probe (see Pin access) is not part of CI and took 61 s of wall time for its five runs.
+The figures come from `.ci/run` on a clean clone of commit f87f09f, with an empty HOME, on this project's 8-core machine. The whole run used 55.1 CPU-minutes, 29.4 of them in characterisation and 15.4 in sign-off, so on a 2-core machine it needs about 28 minutes. Characterisation ran 430 ngspice sessions on 8 workers, 18 more than before the static cells, and took 27 % more CPU time than in the run of commit 2acfdbf. In the run of commit 8b92c8b, which ran the sessions of the clocked cells alone, the setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs, and the delay tables took 22 %, in 3,800 transients of about 90 ms. The OpenROAD pin-access probe (see Pin access) is not part of CI and took 61 s of wall time for its five runs.
 
 ## Packages
 
