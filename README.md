@@ -401,13 +401,13 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 | Install and build | 6 | 31.4 | 92.6 |
 | Unit tests and readback | (in the above) | 30.8 | 70.5 |
 | Draw, schematics, extraction, view reading | 3 | 17.9 | 28.1 |
-| Widest fingers and width steps, three sign-off runs | | 69.8 | 189.1 |
+| Widest fingers and width steps, three sign-off runs | | 69.8 | 189.2 |
 | Characterisation, 2 corners | 45 | 252.3 | 1762.6 |
 | Second simulation of Liberty figures | | 142.5 | 140.8 |
 | `make row4`, place and route and GDS merge | 5 | 45.5 | 58.6 |
 | Row testbench and the flow's error test | (in the above) | 33.2 | 39.0 |
 | `signoff run`, whole, with the three faults | 50 | 248.2 | 925.7 |
-| Whole `.ci/run` | 109 | 873.3 | 3306 |
+| Whole `.ci/run` | 109 | 873.3 | 3308.6 |
 
 The figures come from `.ci/run` on a clean clone of commit f87f09f, with an empty HOME, on this project's 8-core machine. The whole run used 55.1 CPU-minutes, 29.4 of them in characterisation and 15.4 in sign-off, so on a 2-core machine it needs about 28 minutes. Characterisation ran 430 ngspice sessions on 8 workers, 18 more than before the static cells, and took 27 % more CPU time than in the run of commit 2acfdbf. In the run of commit 8b92c8b, which ran the sessions of the clocked cells alone, the setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs, and the delay tables took 22 %, in 3,800 transients of about 90 ms. The OpenROAD pin-access probe (see Pin access) is not part of CI and took 61 s of wall time for its five runs.
 
