@@ -35,7 +35,8 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
        document lists each output's stage and valid phase.
      - The ``row4`` testbench (``tests/row4/run.sh``, run by ``make check``),
        which checks each output at its own latency against a reference adder
-       over 2,000 random vectors and three vectors worked by hand, with a zero
+       over 2,000 random vectors and three stated vectors whose expected
+       outputs are written out in ``tests/cases/row4_hand.txt``, with a zero
        vector on each side so that an output one cycle early or late fails.
        A copy of the testbench of commit afdb5b8 that took the stage-8
        latency one cycle short failed 1,986 of 2,010 vectors. The stage check ``tests/row4/stages.py`` holds every

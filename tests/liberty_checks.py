@@ -205,7 +205,7 @@ def subcircuit(netlist_text, cell):
 
 
 def gate_capacitance(netlist_text, cell, pin):
-    """Hand estimate of a pin's capacitance over a full edge in farads, from the
+    """Closed-form estimate of a pin's capacitance over a full edge in farads, from the
     devices whose gate it is: the gate over the channel once, the source overlap
     once, and the drain overlap twice, because an inverting output moves the
     other way. Returns the estimate and the devices counted."""
@@ -393,7 +393,7 @@ def edge_run(head, folder, name, load, input_rising):
 
 
 def static_checks(library, extracted, folder):
-    """The inverter's input capacitance by hand, and the clock inverter's energy
+    """The inverter's input capacitance against a closed-form estimate, and the clock inverter's energy
     at its rated load and its delay at the row's clock net, simulated again."""
     results = []
 
@@ -405,8 +405,8 @@ def static_checks(library, extracted, folder):
     _, text = pin_group(library, INVERTER, "A")
     stated_cap = float(attribute(text, "capacitance"))
     print(f"liberty_checks {INVERTER} A: {devices} gates {gates * 1e15:.3f} fF, {capacitors} extracted capacitors "
-          f"{wiring * 1e15:.3f} fF, hand estimate {estimate * 1e15:.3f} fF")
-    results.append(near(f"{INVERTER} A capacitance (fF)", stated_cap * 1e3, estimate * 1e15, 0.25, labels=("Liberty", "hand estimate")))
+          f"{wiring * 1e15:.3f} fF, estimate {estimate * 1e15:.3f} fF")
+    results.append(near(f"{INVERTER} A capacitance (fF)", stated_cap * 1e3, estimate * 1e15, 0.25, labels=("Liberty", "estimate")))
 
     # Energy of both edges at the rated load, and delay at the row's clock net
     head = header((extracted / f"{CLOCK_INVERTER}.spice").resolve(), CLOCK_INVERTER)
@@ -544,13 +544,6 @@ def self_test():
         ("a measure that failed", lambda: measured("e = failed\n", "e")),
         ("a missing measure", lambda: measured("f = 1\n", "e")),
     ]
-    for name, attempt in refusals:
-        try:
-            attempt()
-            print(f"self-test {name}: NOT refused")
-            passed = False
-        except Failure as error:
-            print(f"self-test {name}: refused ({error})")
     timing = 'timing () { related_pin : "D"; cell_rise ("t") { index_1 ("0.1"); index_2 ("0.5, 40"); values ("1, 2"); } }'
     outputs = [f'library ("x") {{ cell ("c") {{ pin ("Y") {{ direction : "output"; max_capacitance : {limit}; {timing} }} }} }}'
                for limit in (40, 40.0001)]
@@ -589,7 +582,7 @@ def self_test():
         ("a slew just past the last", lambda: interpolated(grid, 0.2001, 0.1)),
     ]
 
-    # Hand estimate of gate capacitance: 1 um of nfet and 2 um of pfet on A
+    # Estimate of gate capacitance: 1 um of nfet and 2 um of pfet on A
     netlist = "\n".join([
         ".subckt inv A VGND VNB VPB VPWR Y",
         "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=1 l=0.15",
@@ -621,7 +614,7 @@ def self_test():
         ("a device without a width", lambda: gate_capacitance(netlist.replace("w=1 ", ""), "inv", "A")),
         ("a garbled width", lambda: gate_capacitance(netlist.replace("w=1 ", "w=1u0 "), "inv", "A")),
     ]
-    for name, attempt in more:
+    for name, attempt in refusals + more:
         try:
             attempt()
             print(f"self-test {name}: NOT refused")

@@ -25,7 +25,7 @@ module row4_tb;
       .p0(p0), .p1(p1), .s2(s2), .c2(c2), .x_out(x_out), .y2_out(y2_out)
   );
 
-  // Applied vectors and hand-worked expectations, by cycle
+  // Applied vectors and stated expectations, by cycle
   reg [3:0] vector_x [0:MAX_CYCLES-1];
   reg [2:0] vector_y [0:MAX_CYCLES-1];
   reg vector_bad [0:MAX_CYCLES-1];
@@ -56,7 +56,7 @@ module row4_tb;
     end
   endfunction
 
-  // Read the hand-worked vector file
+  // Read the stated vector file
   task automatic read_hand(input string path);
     integer file, line_number, count, cycle;
     string line, keyword, f0, f1, f2, f3, f4, f5, extra;
@@ -173,7 +173,7 @@ module row4_tb;
 
     if (expected_valid[cycle] === 1'b1 && seen !== expected[cycle]) begin
       expected_bad[cycle] = 1'b1;
-      complain($sformatf("cycle %0d %s: %s, the hand file wants %s", cycle, when, fields(seen), fields(expected[cycle])));
+      complain($sformatf("cycle %0d %s: %s, the stated vector file wants %s", cycle, when, fields(seen), fields(expected[cycle])));
     end
   endtask
 
@@ -231,7 +231,7 @@ module row4_tb;
       expected_bad[i] = 1'b0;
     end
     read_hand(hand_path);
-    $display("row4: %0d hand vectors and %0d expect lines from %s", hand_vectors, hand_lines, hand_path);
+    $display("row4: %0d stated vectors and %0d expect lines from %s", hand_vectors, hand_lines, hand_path);
 
     // Draw the random vectors after the hand ones
     vectors = hand_vectors + RANDOM_VECTORS;
@@ -264,14 +264,14 @@ module row4_tb;
     for (i = 0; i < MAX_CYCLES; i = i + 1)
       if (expected_valid[i] === 1'b1) begin
         if (i > cycle - 1) begin
-          $display("row4: the hand line for cycle %0d was never checked", i);
+          $display("row4: the expect line for cycle %0d was never checked", i);
           hand_failed = hand_failed + 1;
         end else if (expected_bad[i] === 1'b1) hand_failed = hand_failed + 1;
         else hand_passed = hand_passed + 1;
       end
 
     $display("row4: vectors: %0d passed, %0d failed", vectors_passed, vectors_failed);
-    $display("row4: hand cycles: %0d passed, %0d failed", hand_passed, hand_failed);
+    $display("row4: stated cycles: %0d passed, %0d failed", hand_passed, hand_failed);
     $display("row4: XOR complement cycles: %0d passed, %0d failed", pin_cycles - pin_failed, pin_failed);
     passed = vectors_passed + hand_passed + pin_cycles - pin_failed;
     failed = vectors_failed + hand_failed + pin_failed;

@@ -245,9 +245,9 @@ Each ngspice process runs single-threaded in a folder of its own under `build/li
 
 The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound. Sign-off does not simulate `max_capacitance`, which is the last load of each output's tables (40 fF on every clocked cell), so that no output is rated past what was characterised. The script checks that equality on every output of the typical library.
 
-The script also checks three figures of the static cells. The input capacitance of `inv_1` is compared with a hand estimate: the gate capacitance of its two devices from the oxide thickness, overlaps and length offset of the kit's tt model cards, with the drain overlap counted twice, plus the extracted capacitors on A, with the one to Y counted twice because Y moves the other way. The energy of `clkinv_16` at its rated 80 fF and its delay at 150 fF, between two grid points of its table, are simulated again. In a run of the script of commit 8d6bb02 on the libraries of commit 8433c7e it gave:
+The script also checks three figures of the static cells. The input capacitance of `inv_1` is compared with a closed-form estimate: the gate capacitance of its two devices from the oxide thickness, overlaps and length offset of the kit's tt model cards, with the drain overlap counted twice, plus the extracted capacitors on A, with the one to Y counted twice because Y moves the other way. The energy of `clkinv_16` at its rated 80 fF and its delay at 150 fF, between two grid points of its table, are simulated again. In a run of the script of commit 8d6bb02 on the libraries of commit 8433c7e it gave:
 
-| Figure | Second simulation or hand estimate | Liberty | Bound |
+| Figure | Second simulation or estimate | Liberty | Bound |
 |---|---|---|---|
 | `inv_1` A capacitance at `tt_027C_1v80` | 4.23 fF (gates 2.60 fF, wiring 1.64 fF) | 3.77 fF | 25 % |
 | `clkinv_16` Y rise energy from A, 150 ps, 80 fF | 101.1 fJ | 101.1 fJ | 10 % |
@@ -334,8 +334,8 @@ In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows,
 | `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two free met1 tracks at four vectors (see Pin access), the track count itself, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
-| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a hand estimate (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load, the tie's constant outputs having none |
-| `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the hand-worked vectors of `tests/cases/row4_hand.txt`, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
+| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load, the tie's constant outputs having none |
+| `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the stated vectors of `tests/cases/row4_hand.txt` with their expected outputs, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
 | `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
 | `make widest` | DRC, LVS, abutment and LEF of every sized cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |

@@ -87,16 +87,16 @@ Every clocked cell puts one pin on each clock net, so each net carries 114 pins.
 
 Run `make row4-sim`, or `tests/row4/run.sh` from the top of the repository. The script needs Icarus Verilog 13 (`iverilog` and `vvp`) and Python 3 (`$PYTHON_EXE`, else `python3`). It first runs the stage check `tests/row4/stages.py`, which propagates stages from the inputs and fails when a clocked cell mixes stages, when its C and CB pins are not on the two clock nets in the order that its stage needs, or when a net is undeclared, undriven or driven twice. It prints the output stages, the cell counts and the clock pin counts.
 
-The script then compiles the testbench `tests/row4/row4_tb.v` with the netlist and the cell models from `verilog/`, and simulates. The testbench runs CK at a 10 ns period, applies each vector 2.5 ns after CK rises, and samples every output 1 ns after CK falls and 0.5 ns before CK rises. It checks each output at its own latency against a reference written from the AND, half-adder and full-adder equations, and checks the product identity for every vector. It also checks at every cycle that the A_N and B_N pins of each XOR are the complements of A and B. It runs the hand-worked vectors first and then 2,000 random vectors drawn with `$urandom` from seed 4242, prints its progress every 500 vectors, and ends with a line `row4: N passed, M failed`. The script fails when a tool or file is missing, when the compile warns of anything other than the ignored timing checks, when the summary line is absent, or when any check fails.
+The script then compiles the testbench `tests/row4/row4_tb.v` with the netlist and the cell models from `verilog/`, and simulates. The testbench runs CK at a 10 ns period, applies each vector 2.5 ns after CK rises, and samples every output 1 ns after CK falls and 0.5 ns before CK rises. It checks each output at its own latency against a reference written from the AND, half-adder and full-adder equations, and checks the product identity for every vector. It also checks at every cycle that the A_N and B_N pins of each XOR are the complements of A and B. It runs the stated vectors first and then 2,000 random vectors drawn with `$urandom` from seed 4242, prints its progress every 500 vectors, and ends with a line `row4: N passed, M failed`. The script fails when a tool or file is missing, when the compile warns of anything other than the ignored timing checks, when the summary line is absent, or when any check fails.
 
 | Variable | Default | Use |
 |---|---|---|
 | `ROW4_NETLIST` | `flow/row4/row4.v` | netlist under test |
-| `ROW4_HAND` | `tests/cases/row4_hand.txt` | hand-worked vectors |
+| `ROW4_HAND` | `tests/cases/row4_hand.txt` | stated vectors and their expected outputs |
 
-The hand-worked file `tests/cases/row4_hand.txt` gives one `vector` line per cycle from cycle 0 (x, y2, y1, y0 in binary) and `expect` lines that give every output in a named cycle (p0, p1, s2, c2, x_out, y2_out, MSB first). Its comments show how each value was worked out. The three worked vectors sit between zero vectors, so an output taken one cycle early or late reads a neighbour and fails.
+The file `tests/cases/row4_hand.txt` gives one `vector` line per cycle from cycle 0 (x, y2, y1, y0 in binary) and `expect` lines that give every output in a named cycle (p0, p1, s2, c2, x_out, y2_out, MSB first). Its comments derive each value from the adder equations. The three stated vectors sit between zero vectors, so an output taken one cycle early or late reads a neighbour and fails.
 
-At commit 8433c7e, with every model from `verilog/`, the run printed `row4: 4028 passed, 0 failed` (2,010 vectors, 7 hand cycles and 2,011 cycles of XOR complement checks), and the simulation took 1.4 s.
+At commit 8433c7e, with every model from `verilog/`, the run printed `row4: 4028 passed, 0 failed` (2,010 vectors, 7 stated cycles and 2,011 cycles of XOR complement checks), and the simulation took 1.4 s.
 
 ## Limits
 
