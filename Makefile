@@ -70,12 +70,13 @@ widest: $(GECAS)
 ROW4_NETLIST ?= flow/row4/row4.v
 ROW4_UTILISATION ?= 50
 TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+ROW4_LIBERTY := lib/gecas16__tt_027C_1v80.lib
 
 row4: views
 	rm -f $(BUILD)/row4/row4.odb $(BUILD)/row4/row4.def $(BUILD)/row4/row4.gds
-	flow/row4/views.sh $(ROW4_NETLIST) $(BUILD) $(TECH_LEF)
+	flow/row4/views.sh $(ROW4_NETLIST) $(BUILD) $(TECH_LEF) $(ROW4_LIBERTY)
 	mkdir -p $(BUILD)/row4
-	ROW4_NETLIST=$(ROW4_NETLIST) ROW4_LEF=$(BUILD)/lef ROW4_LIBERTY=lib/gecas16__tt_027C_1v80.lib ROW4_OUT=$(BUILD)/row4 ROW4_UTILISATION=$(ROW4_UTILISATION) \
+	ROW4_NETLIST=$(ROW4_NETLIST) ROW4_LEF=$(BUILD)/lef ROW4_LIBERTY=$(ROW4_LIBERTY) ROW4_OUT=$(BUILD)/row4 ROW4_UTILISATION=$(ROW4_UTILISATION) \
 	    $(TIMED) openroad -no_init -exit -log $(BUILD)/row4/pnr.log flow/row4/pnr.tcl
 	$(TIMED) $(PYTHON_EXE) flow/row4/gds.py --def $(BUILD)/row4/row4.def --tech-lef $(TECH_LEF) \
 	    --lef $(BUILD)/lef --gds $(BUILD)/gds --map flow/row4/sky130.map --out $(BUILD)/row4/row4.gds

@@ -2,15 +2,16 @@
 # Cell views of the row
 set -euo pipefail
 
-[ $# -eq 3 ] || { echo "usage: $0 NETLIST BUILD TECH_LEF" >&2; exit 2; }
+[ $# -eq 4 ] || { echo "usage: $0 NETLIST BUILD TECH_LEF LIBERTY" >&2; exit 2; }
 netlist=$1
 build=$2
 tech_lef=$3
+liberty=$4
 
-# Check the netlist and the shared abstracts
+# Check the netlist, the shared abstracts and the Liberty
 [ -f "$netlist" ] || { echo "row4: missing netlist $netlist" >&2; exit 1; }
 missing=0
-for file in "$tech_lef" "$build/lef/gecas16.lef"; do
+for file in "$tech_lef" "$build/lef/gecas16.lef" "$liberty"; do
     if [ ! -f "$file" ]; then
         echo "row4: missing $file" >&2
         missing=1

@@ -113,6 +113,8 @@ expect_failure undrawn_cell "make row4 ROW4_NETLIST=tests/cases/row4_pnr_undrawn
     'row4: missing build/lef/gecas16__c2nand3_1\.lef' '!^row4: step '
 expect_failure missing_netlist "make row4 ROW4_NETLIST=tests/cases/row4_pnr_absent.v" \
     'row4: missing netlist tests/cases/row4_pnr_absent\.v' '!^row4: step '
+expect_failure missing_liberty "make row4 ROW4_NETLIST=$standin ROW4_LIBERTY=lib/gecas16__absent.lib" \
+    'row4: missing lib/gecas16__absent\.lib' '!^row4: step '
 
 # Failed OpenROAD steps
 expect_failure unknown_cell "make row4 ROW4_NETLIST=tests/cases/row4_pnr_unknown_cell.v" \

@@ -336,7 +336,7 @@ In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows,
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load, the tie's constant outputs having none |
 | `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the stated vectors of `tests/cases/row4_hand.txt` with their expected outputs, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
-| `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
+| `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS, Liberty or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
 | `make widest` | DRC, LVS, abutment and LEF of every sized cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
 | `signoff run` | the library's sign-off, with the planted faults below |
 
