@@ -310,7 +310,7 @@ The table gives the static cells at 150 ps edges and the rated load, from the co
 
 `row4` is the library's demonstration block: a 4-bit slice of the top of the paper's carry-save array multiplier, with its partial-product gates, a row of half-adders and a row of full-adders in alternating clock phases, built from every row cell of the library. `doc/row4.md` describes its netlist `flow/row4/row4.v`, the stage and valid phase of every output, its cell counts and its testbench. The block takes the complementary clocks CK and CK_N, and two `clkinv_16` cells drive the clock nets, each with 114 clock pins.
 
-`make row4` places and routes it with OpenROAD on the kit's technology LEF and the library's LEF in `build/lef`, reading the committed typical Liberty, and merges the routed DEF with the cells' layouts in KLayout into `build/row4/row4.gds`. Sign-off's routed check then runs DRC and LVS on that GDS, and checks that the block holds every row cell as it is now drawn. The flow is one short Tcl file a step under `flow/row4/`, which `flow/row4/pnr.tcl` runs in order. Each step prints its name when it starts, and a step that fails stops the run with its name. `flow/row4/views.sh` first checks that the netlist and the LEF and GDS of every cell that it names are there.
+`make row4` places and routes it with OpenROAD on the kit's technology LEF and the library's LEF in `build/lef`, reading the committed typical Liberty, and merges the routed DEF with the cells' layouts in KLayout into `build/row4/row4.gds`. Sign-off's routed check then runs DRC and LVS on that GDS, and checks that the block holds every row cell as it is now drawn. The flow is one short Tcl file a step under `flow/row4/`, which `flow/row4/pnr.tcl` runs in order. Each step prints its name when it starts, and a step that fails stops the run with its name. `flow/row4/views.sh` first checks that the netlist, the typical Liberty, and the LEF and GDS of every cell that it names are there.
 
 | Step | Setting |
 |---|---|
