@@ -9,6 +9,7 @@ pub mod lef;
 pub mod liberty;
 pub mod mag;
 pub mod schematic;
+pub mod size;
 pub mod sizes;
 pub mod template;
 pub mod verilog;

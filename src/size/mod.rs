@@ -1,0 +1,3 @@
+// Sizing loop
+
+pub mod pipeline;
