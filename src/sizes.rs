@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::cells::devices::{Kind, WIDTH_MIN};
-use crate::cells::CellSpec;
+use crate::cells::{CellSpec, Group};
 use crate::error::{Error, Result};
 use crate::geometry::{to_um, Coord, GRID};
 
@@ -149,8 +149,13 @@ impl Sizes {
 
     /// The file text of this vector, as `gecas` writes the uniform start.
     pub fn to_toml(&self, spec: &CellSpec) -> String {
+        self.text(spec.groups)
+    }
+
+    /// The file text of this vector, its groups in the given order
+    pub fn text(&self, groups: &[Group]) -> String {
         let mut out = String::new();
-        for group in spec.groups {
+        for group in groups {
             let e = &self.entries[group.name];
             out.push_str(&format!("[{}]\nwidth = {:.3}\n", group.name, to_um(e.width)));
             if e.kind == Kind::P {
