@@ -24,8 +24,14 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - high
      - Each loop worker has its own folder, its own ``--out`` and its own
        extracted netlist, which is the one simulated.
-     - A loop run with two workers on one cell, twice, with identical logs.
-       Not built yet (``library:review:1``).
+     - The pipeline test ``tests/size_pipeline.rs`` (``cargo test``): two
+       workers draw and extract two ``c2lat_1`` vectors at once, each in its
+       own folder with its own sign-off output, and the device widths of each
+       extracted netlist are its own vector's. The search on a stand-in cell
+       gives identical logs with one and with three workers, uninterrupted
+       and resumed (``an_interrupted_search_resumes_to_the_same_log`` in
+       ``tests/size_search.rs``). A run of the loop on a real cell, twice,
+       needs the loop's benches and is not built yet (``library:review:1``).
    * - 2
      - A ``c2xor2`` sum is ready one or two stages before the paper's
        half-adder and full-adder sums, so bits 2 and 3 of ``row4`` are valid
@@ -49,8 +55,11 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - Contention is judged at ``ss_n40C_1v60``, ``fs_n40C_1v60``,
        ``fs_125C_1v60`` and ``ss_125C_1v60`` (locked limits), and the loop
        holds the XOR at ``fs_125C_1v60``.
-     - The ``dcvs`` bench rows at those corners and the loop's corner-set
-       test. Not built yet (``library:review:3``). The XOR cells that they
+     - The loop's corner-set test (``corner_set_is_exactly_the_loop_s_five``
+       in ``src/size/mod.rs``) holds ``fs_125C_1v60`` as the XOR's
+       contention corner, and the deletion of ``ss_125C_1v60`` from the list
+       is a fault of sign-off's faults check. The ``dcvs`` bench rows are not
+       built yet (``library:review:3``). The XOR cells that they
        measure, ``c2xor2_1`` and ``c2xor2_2``, are drawn and signed off for
        drc, lvs, pex, lef, original, abutment and logic.
    * - 4
@@ -85,9 +94,12 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
        footprint holds (1.325 um nfets, 1.96 um pfets), and with the data
        and the clock devices of every series pair at opposite ends of that
        range in both directions (``tests/cases/sizes_step_data_wide`` and
-       ``sizes_step_clock_wide``), with the footprint unchanged. The XOR's
-       ``sizing`` rows and the loop's infeasible-ending test are not built
-       yet (``library:review:6``).
+       ``sizes_step_clock_wide``), with the footprint unchanged. The loop's
+       infeasible endings are tested on stand-in cells
+       (``tests/size_search.rs``): at the step cap and with no neighbour
+       left, each search reports a failed search with its best vector and
+       writes no winner. The XOR's ``sizing`` rows are not built yet
+       (``library:review:6``).
    * - 7
      - Characterisation and margins at the first plan's table sizes need
        about 15,000 ngspice runs, over 65 minutes on 2 cores.
@@ -108,8 +120,14 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - high
      - The cap is 64 steps, no vector is evaluated twice, and the loop resumes
        from its own log.
-     - An interrupt-and-resume test on a stand-in evaluator and the
-       committed logs of ``make size``. Not built yet (``library:review:8``).
+     - ``an_interrupted_search_resumes_to_the_same_log`` in
+       ``tests/size_search.rs`` stops a stand-in search after 3 and after 17
+       evaluations, with one and with three workers, resumes it and compares
+       the log with an uninterrupted run's, and a finished log replays with
+       no evaluation. ``every_vector_is_evaluated_once`` and
+       ``the_step_cap_ends_an_infeasible_search_without_a_winner`` hold the
+       memo and the 64-step cap. The committed logs of ``make size`` are not
+       built yet (``library:review:8``).
    * - 9
      - A two-stage BUF_8 on C against a one-stage CLKINV_16 on CB leaves 130
        to 300 ps of skew in the row, against about 70 ps that the cells
@@ -136,8 +154,10 @@ yet says so, and has its ``library:review`` row in ``signoff/pending``.
      - medium
      - Retention is judged at ``fs_125C_1v95``, ``ff_125C_1v95`` and
        ``ss_125C_1v60``, and the loop evaluates it at ``fs_125C_1v95``.
-     - The ``retention`` bench rows and the loop's corner-set test. Not built
-       yet (``library:review:11``).
+     - The loop's corner-set test holds both ``fs_125C_1v95`` and
+       ``ff_125C_1v95`` as retention corners, since the worst of the two
+       depends on the vector. The ``retention`` bench rows are not built yet
+       (``library:review:11``).
 
 Second review
 -------------
@@ -174,8 +194,16 @@ what was run for it.
        ``tests/cases/review/pfet_leakage.sp`` gives 21.7 nA for a 0.42 um
        standard pfet at fs, 125 C and 1.95 V, 116.5 nA at 1.2 um (so holding
        25 ns within 0.195 V needs 14.9 fF, more than the 8 fF that the case
-       estimated) and 0.33 and 0.39 nA for the hvt pfets. The neighbour
-       itself is not built yet (``library:loop:hvt_group_flip``).
+       estimated) and 0.33 and 0.39 nA for the hvt pfets. The loop offers
+       one neighbour that flips the flavour of the whole cell
+       (``neighbours_move_one_group_one_rung_or_flip_the_cell``), and a
+       stand-in latch whose standard pull-up misses retention five times
+       over ends all-hvt
+       (``the_whole_cell_flip_reaches_hvt_where_retention_needs_it``). A
+       stand-in whose standard pull-up misses retention by a third ends
+       standard and infeasible, because the flip costs more delay violation
+       than it saves: a listed miss of the step rule
+       (``a_mild_retention_miss_keeps_the_walk_standard``).
    * - 3
      - A held 1 that never crosses 0.9 VDD because it never reached the rail
        would take the 20 us window as its bound and pass.
@@ -184,3 +212,119 @@ what was run for it.
        otherwise the bench fails.
      - Not built yet: the retention bench does not exist
        (``library:bench:retention_window``).
+
+Later reviews
+-------------
+
+Two later reviews read the changed plan: one after the first extracted
+latches changed the loop's cost, and one after a reach study on the
+extracted cells changed the XOR, the loop's corners and the retention
+definition. Their findings continue the numbering of the first review.
+
+.. list-table:: Findings of the later reviews
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - An energy-times-delay cost was justified by a ``c2lat_2`` start that
+       met every limit, at 5 fF and 10 to 90 % edges. At its rated 10 fF and
+       150 ps from 20 to 80 % it rises in 307.5 ps, so no start is feasible.
+     - medium
+     - The cost is energy alone among feasible vectors, with moves down the
+       ladder offered. A start that were feasible ends the search at the
+       start, with ``improves`` 0 as a listed miss.
+     - Stand-in tests in ``tests/size_search.rs``: an infeasible start ends
+       feasible with a lower worst delay and ``improves 1``
+       (``an_infeasible_start_ends_feasible_and_faster``), and a feasible
+       start ends at the start with ``improves 0``
+       (``a_feasible_start_ends_at_the_start_without_improving``).
+   * - 13
+     - With one input of the same cell as its retention load, a wider data
+       pfet enlarges the held node and lets a leaky clocked pfet pass.
+     - high
+     - Every candidate's retention is measured on one fixed load, the least
+       input capacitance of the library at its uniform start (about 1.7 fF).
+     - A retention unit test with two candidates of different input
+       capacitance on the same load, and the ``retention`` bench rows. Not
+       built yet (``library:bench:retention``).
+   * - 14
+     - The net charge through C, CB and D over a cycle is zero, so an energy
+       that counts it shows wider inputs as free.
+     - medium
+     - Each input and clock pin counts only the charge that its driver
+       delivers into it, times VDD, in the loop and in the ``sizing`` bench.
+     - The energy's hand check against the switched capacitance times VDD
+       squared. Not built yet (``library:bench:hand_checks``).
+   * - 15
+     - Delays quoted at 5 fF and 10 to 90 % edges differ by 4 % from the
+       rated conditions, twice the 2 % band of the match rows.
+     - medium
+     - The rated load of each drive and 150 ps edges from 20 to 80 % hold in
+       the loop, the ``sizing`` bench and characterisation alike.
+     - The ``delay_match`` and ``energy_match`` rows of the ``sizing`` bench.
+       Not built yet (``library:bench:sizing``).
+   * - 16
+     - Four constraint tables per data pin at 6 runs a point came to 67
+       CPU-minutes of characterisation for two corners.
+     - low
+     - Each constraint point is found in one ngspice session of short
+       transients, and the budget table is kept from the stage times of CI.
+     - The stage times of CI in the README's budget table. The clean-clone
+       run of commit f87f09f characterised both corners in 1,763 CPU-s
+       (29.4 CPU-minutes) over 430 ngspice sessions.
+   * - 17
+     - The XOR meets 450 ps only at its nfet finger limit, 1.325 um, which a
+       ladder cut at 1.20 um did not reach.
+     - high
+     - The nfet and pfet ladders are listed apart, each ending on its widest
+       finger (1.325 and 1.96 um). The XOR's drawing must reach 400 ps or
+       less extracted at its widest vector.
+     - The ladder tests in ``src/size/mod.rs``
+       (``ladders_end_on_the_widest_finger``, and
+       ``top_rungs_are_accepted_and_one_grid_step_more_is_refused``, which
+       gives ``gecas`` each top rung and one 5 nm grid step more). The XOR's
+       extracted reach comes with its redraw and is not built yet.
+   * - 18
+     - A retention hand check with dV = 0.1 VDD comes out 1.44 times short on
+       the latch and 2.13 times on the XOR, so it could not catch a factor
+       of 2.
+     - medium
+     - dV runs from the level measured after the closing edge and the input
+       moves, the leakage is read at mid-swing, and the check is made on the
+       held 0 of ``c2lat_1``.
+     - The retention hand check. Not built yet
+       (``library:bench:hand_checks``).
+   * - 19
+     - The plan still gave the first XOR's figures in its Limits table, its
+       Cells text and its Corners note.
+     - low
+     - The plan's text was changed.
+     - The plan's sections Cells, Corners and Limits were read for this
+       table. They give the new XOR's schematic figure (340 ps), say that
+       the first XOR missed delay or retention at every vector, and name fs
+       and ff at 125 C as the retention corners.
+   * - 20
+     - The cost of a candidate left out its DRC and LVS, about 8 CPU-s of
+       the 10.2 that sign-off takes on ``c2lat_1`` and the tap.
+     - low
+     - The cost figures include DRC and LVS, and ``gecas size`` prints each
+       candidate's wall and CPU time as it runs, outside the log.
+     - ``progress_gives_each_candidate_s_wall_and_cpu_time_outside_the_log``
+       in ``tests/size_search.rs``, and the CPU time of each candidate's
+       sign-off run in the pipeline (``tests/size_pipeline.rs``). The
+       ``make size`` rows of the budget table are not built yet
+       (``library:loop:size``).
+   * - 21
+     - With an input pulsing while the cell holds, the held 0 of
+       ``c2nor2_1`` at ``ff_125C_1v95`` rises by 0.18 to 0.42 V at every
+       vector that meets 300 ps, so no vector is feasible.
+     - high
+     - Each input moves at most once while a cell holds, in the worst order,
+       which is the library's rule of use. The latch also runs a D pulse.
+     - The ``retention`` bench rows. Not built yet
+       (``library:bench:retention``, ``library:bench:hold_disturb``).
