@@ -13,3 +13,4 @@ pub mod size;
 pub mod sizes;
 pub mod template;
 pub mod verilog;
+pub mod views;

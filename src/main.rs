@@ -7,8 +7,10 @@ use gecas::cells::{self, CellSpec};
 use gecas::error::{Error, Result};
 use gecas::geometry::{self, to_um};
 use gecas::liberty::read::Liberty;
+use gecas::size::pipeline::{Outcome, Pipeline};
 use gecas::sizes::Sizes;
-use gecas::{gds, layers, lef, liberty, mag, schematic, template, verilog};
+use gecas::views::write_all;
+use gecas::{gds, layers, liberty, template, verilog, views};
 
 const USAGE: &str = "\
 usage: gecas COMMAND [CELL ...] [options]
@@ -26,6 +28,9 @@ commands:
   shapes      print each cell's drawn rectangles as 'layer/datatype x0 y0 x1 y1' in nm
   array       write build/gds/gecas16__array.gds, every cell placed in every
               orientation, and build/gds/gecas16__array.shapes, its flat rectangles
+  candidate   draw one cell from --sizes DIR/CELL.toml and every other cell from
+              sizes/, run sign-off's drc, lvs and pex on them in build/size/WORKER,
+              and print the cell's extracted netlist; a failed check exits 1
 
 options:
   --all          every cell of the library (the default when no cell is named)
@@ -36,8 +41,10 @@ options:
                  tt_027C_1v80 and ss_125C_1v60)
   --limits FILE  corners' file (default: signoff/gecas.limits.toml)
   --extracted DIR  netlists from signoff extract (default: build/extracted)
-  --jobs N       ngspice sessions at once (default: the machine's cores)
+  --jobs N       ngspice sessions at once, or the cores of a candidate's sign-off
+                 run (default: the machine's cores)
   --liberty FILE typical-corner Liberty file for the models' delays
+  --worker NAME  candidate's folder under build/size (default: w0)
 ";
 
 struct Options {
@@ -51,6 +58,7 @@ struct Options {
     extracted: PathBuf,
     jobs: usize,
     liberty: Option<PathBuf>,
+    worker: String,
 }
 
 fn parse_args(args: &[String]) -> Result<Options> {
@@ -67,6 +75,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
         extracted: PathBuf::from("build/extracted"),
         jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         liberty: None,
+        worker: "w0".to_string(),
     };
     while let Some(arg) = iter.next() {
         let mut value = |flag: &str| iter.next().cloned().ok_or_else(|| Error::new(format!("{flag} needs a value")));
@@ -83,6 +92,7 @@ fn parse_args(args: &[String]) -> Result<Options> {
                 options.jobs = text.parse().ok().filter(|n| *n > 0).ok_or_else(|| Error::new(format!("--jobs takes a count, not '{text}'")))?;
             }
             "--liberty" => options.liberty = Some(PathBuf::from(value("--liberty")?)),
+            "--worker" => options.worker = value("--worker")?,
             "-h" | "--help" => return Err(Error::new(USAGE)),
             flag if flag.starts_with('-') => return Err(Error::new(format!("unknown option {flag}\n{USAGE}"))),
             cell => options.cells.push(cell.to_string()),
@@ -98,16 +108,9 @@ fn selected(options: &Options) -> Result<Vec<CellSpec>> {
     options.cells.iter().map(|name| cells::find(name)).collect()
 }
 
-fn load_sizes(spec: &CellSpec, options: &Options) -> Result<Sizes> {
-    if !spec.sized() {
-        return Ok(Sizes::default());
-    }
-    Sizes::load(spec, &options.sizes.join(format!("{}.toml", spec.name)))
-}
-
 /// Draws one cell from its committed width vector.
 fn drawn(spec: &CellSpec, options: &Options) -> Result<geometry::Cell> {
-    let sizes = load_sizes(spec, options)?;
+    let sizes = views::committed(spec, &options.sizes)?;
     (spec.draw)(spec, &sizes)
 }
 
@@ -117,42 +120,16 @@ fn pdk_root() -> Result<PathBuf> {
         .ok_or_else(|| Error::new("PDK_ROOT is not set; it must name the folder that holds the kit"))
 }
 
-/// Writes every file only after all of them were made, so a bad input
-/// leaves nothing behind.
-fn write_all(files: &[(PathBuf, Vec<u8>)]) -> Result<()> {
-    for (path, bytes) in files {
-        if let Some(parent) = path.parent() {
-            std::fs::create_dir_all(parent)
-                .map_err(|e| Error::new(format!("{}: cannot create: {e}", parent.display())))?;
-        }
-        std::fs::write(path, bytes).map_err(|e| Error::new(format!("{}: cannot write: {e}", path.display())))?;
-    }
-    Ok(())
-}
-
 fn draw(options: &Options) -> Result<()> {
     let map = layers::LayerMap::for_kit(&pdk_root()?, &options.kit)?;
     map.check()?;
-    let specs = selected(options)?;
     let mut files = Vec::new();
     let mut lines = Vec::new();
-    for spec in &specs {
-        let cell = drawn(spec, options)?;
-        for shape in &cell.shapes {
-            if !shape.rect.on_grid(geometry::GRID) {
-                return Err(Error::new(format!("{}: {:?} at {:?} is off the 5 nm grid", spec.name, shape.layer, shape.rect)));
-            }
-        }
-        let name = spec.name;
-        files.push((options.build.join("gds").join(format!("{name}.gds")), gds::write_library(name, &[&cell])));
-        files.push((options.build.join("mag").join(format!("{name}.mag")), mag::write(&cell, spec.ports).into_bytes()));
-        files.push((options.build.join("lef").join(format!("{name}.lef")), lef::write_macro(&cell, spec.ports).into_bytes()));
-        lines.push(format!(
-            "draw {name}: {:.3} x {:.3} um, {:.4} um2",
-            to_um(cell.width),
-            to_um(cell.height),
-            to_um(cell.width) * to_um(cell.height)
-        ));
+    for spec in &selected(options)? {
+        let sizes = views::committed(spec, &options.sizes)?;
+        let layout = views::layout(spec, &sizes, &options.build)?;
+        files.extend([layout.gds, layout.mag, layout.lef]);
+        lines.push(layout.summary);
     }
     write_all(&files)?;
     for line in lines {
@@ -164,12 +141,8 @@ fn draw(options: &Options) -> Result<()> {
 fn schematic(options: &Options) -> Result<()> {
     let mut files = Vec::new();
     for spec in &selected(options)? {
-        let sizes = load_sizes(spec, options)?;
-        let path = Path::new("cells").join(format!("{}.sp.in", spec.name));
-        let template = std::fs::read_to_string(&path)
-            .map_err(|e| Error::new(format!("{}: cannot read: {e}", path.display())))?;
-        let text = schematic::fill(spec, &sizes, &path, &template)?;
-        files.push((options.build.join("spice").join(format!("{}.spice", spec.name)), text.into_bytes()));
+        let sizes = views::committed(spec, &options.sizes)?;
+        files.push(views::schematic(spec, &sizes, Path::new(""), &options.build)?);
     }
     write_all(&files)?;
     for (path, _) in &files {
@@ -264,6 +237,26 @@ fn array(options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// Runs the sizing loop's pipeline once, on one cell's vector.
+fn candidate(options: &Options) -> Result<()> {
+    let [name] = options.cells.as_slice() else {
+        return Err(Error::new(format!("candidate takes exactly one cell, not {}\n{USAGE}", options.cells.len())));
+    };
+    let spec = cells::find(name)?;
+    let sizes = views::committed(&spec, &options.sizes)?;
+    let map = layers::LayerMap::for_kit(&pdk_root()?, &options.kit)?;
+    map.check()?;
+    let mut pipeline = Pipeline::new(".");
+    pipeline.jobs = options.jobs;
+    match pipeline.run(&options.worker, &spec, &sizes)?.outcome {
+        Outcome::Extracted(netlist) => {
+            println!("netlist {}", netlist.display());
+            Ok(())
+        }
+        Outcome::Failed(reason) => Err(Error::new(format!("{name} fails: {reason}"))),
+    }
+}
+
 fn run(args: &[String]) -> Result<()> {
     let options = parse_args(args)?;
     match options.command.as_str() {
@@ -272,9 +265,9 @@ fn run(args: &[String]) -> Result<()> {
         "verilog" => verilog(&options),
         "liberty" => liberty(&options),
         "site" => {
-            let path = options.build.join("lef").join(format!("{}.lef", template::SITE_NAME));
-            write_all(&[(path.clone(), lef::write_site().into_bytes())])?;
-            println!("site {}", path.display());
+            let file = views::site(&options.build);
+            write_all(std::slice::from_ref(&file))?;
+            println!("site {}", file.0.display());
             Ok(())
         }
         "uniform" => {
@@ -296,6 +289,7 @@ fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         "array" => array(&options),
+        "candidate" => candidate(&options),
         "cells" => {
             for spec in selected(&options)? {
                 let sizes = if spec.sized() { Sizes::uniform(&spec) } else { Sizes::default() };
