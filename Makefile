@@ -10,7 +10,7 @@ TIMED ?=
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs src/liberty/*.rs)
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/cells/*.rs src/liberty/*.rs src/size/*.rs)
 CLOCKED := $(addprefix gecas16__,c2lat_1 c2lat_2 c2nand2_1 c2nand2_2 c2nor2_1 c2nor2_2 c2xor2_1 c2xor2_2)
 CHARACTERISED := $(CLOCKED) $(addprefix gecas16__,inv_1 inv_4 buf_8 clkinv_16 tie_1)
 TYPICAL := $(BUILD)/lib/gecas16__tt_027C_1v80.lib

@@ -8,6 +8,7 @@ use gecas::error::{Error, Result};
 use gecas::geometry::{self, to_um};
 use gecas::liberty::read::Liberty;
 use gecas::size::pipeline::{Outcome, Pipeline};
+use gecas::size::{Limits, Subject};
 use gecas::sizes::Sizes;
 use gecas::views::write_all;
 use gecas::{gds, layers, liberty, template, verilog, views};
@@ -31,6 +32,9 @@ commands:
   candidate   draw one cell from --sizes DIR/CELL.toml and every other cell from
               sizes/, run sign-off's drc, lvs and pex on them in build/size/WORKER,
               and print the cell's extracted netlist; a failed check exits 1
+  size        search one C2MOS cell's width vector, logging every candidate
+              in --sizes DIR/CELL.log.csv (not yet runnable: the candidate
+              benches are not built)
 
 options:
   --all          every cell of the library (the default when no cell is named)
@@ -39,7 +43,7 @@ options:
   --kit NAME     process kit under PDK_ROOT (default: $PDK, else sky130A)
   --corner NAME  a corner of the limits file (repeatable; default:
                  tt_027C_1v80 and ss_125C_1v60)
-  --limits FILE  corners' file (default: signoff/gecas.limits.toml)
+  --limits FILE  corners' and limits' file (default: signoff/gecas.limits.toml)
   --extracted DIR  netlists from signoff extract (default: build/extracted)
   --jobs N       ngspice sessions at once, or the cores of a candidate's sign-off
                  run (default: the machine's cores)
@@ -257,6 +261,23 @@ fn candidate(options: &Options) -> Result<()> {
     }
 }
 
+/// Checks the cell and its limits. The search itself needs the candidate
+/// benches, which give delay, energy, retention and contention.
+fn size(options: &Options) -> Result<()> {
+    let [name] = options.cells.as_slice() else {
+        return Err(Error::new(format!("size takes exactly one cell, not {}\n{USAGE}", options.cells.len())));
+    };
+    let spec = cells::find(name)?;
+    let subject = Subject::of(&spec)?;
+    let limits = Limits::read(&options.limits, &subject)?;
+    let contention = limits.contention_vdd.map(|c| format!(", contention {c} VDD")).unwrap_or_default();
+    println!("size {name}: limits delay {} ps, retention {} MHz{contention}", limits.delay_ps, limits.fmin_mhz);
+    Err(Error::new(format!(
+        "size {name}: the candidate benches that give delay, energy, retention and contention are not built yet, \
+         so no candidate can be evaluated and nothing was written; gecas candidate {name} runs a vector up to its extracted netlist"
+    )))
+}
+
 fn run(args: &[String]) -> Result<()> {
     let options = parse_args(args)?;
     match options.command.as_str() {
@@ -290,6 +311,7 @@ fn run(args: &[String]) -> Result<()> {
         }
         "array" => array(&options),
         "candidate" => candidate(&options),
+        "size" => size(&options),
         "cells" => {
             for spec in selected(&options)? {
                 let sizes = if spec.sized() { Sizes::uniform(&spec) } else { Sizes::default() };

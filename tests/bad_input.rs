@@ -203,3 +203,35 @@ fn verilog_models_take_their_specify_blocks() {
         assert_eq!(text.matches("  endspecify\n").count(), blocks, "{text}");
     }
 }
+
+fn size_refused(args: &[&str], expected: &[&str]) {
+    println!("gecas size {}", args.join(" "));
+    let mut all = vec!["size"];
+    all.extend_from_slice(args);
+    let result = gecas(&all);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success(), "gecas size accepted {args:?}");
+    for text in expected {
+        assert!(stderr.contains(text), "message lacks '{text}': {stderr}");
+    }
+}
+
+#[test]
+fn size_names_a_missing_limit_row() {
+    let limits = "tests/cases/size/limits_no_xor_contention.toml";
+    size_refused(&["gecas16__c2xor2_1", "--limits", limits], &[limits, "dcvs.c2xor2_1_contention_vdd"]);
+    size_refused(&["gecas16__c2lat_1", "--limits", limits], &[limits, "sizing.c2lat_1_delay_ps"]);
+    size_refused(&["gecas16__inv_1"], &["signoff/gecas.limits.toml", "sizing.inv_1_delay_ps"]);
+    size_refused(&["gecas16__tap_1"], &["gecas16__tap_1 has no device groups"]);
+    size_refused(&["gecas16__c2lat_1", "gecas16__c2lat_2"], &["size takes exactly one cell, not 2"]);
+}
+
+#[test]
+fn size_stops_before_its_first_candidate() {
+    let log = Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes/gecas16__c2lat_1.log.csv");
+    let before = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes/gecas16__c2lat_1.toml")).unwrap();
+    size_refused(&["gecas16__c2lat_1"], &["candidate benches", "are not built yet", "nothing was written"]);
+    assert!(!log.exists());
+    let after = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes/gecas16__c2lat_1.toml")).unwrap();
+    assert_eq!(before, after);
+}

@@ -183,6 +183,80 @@ A width below 0.42 um, off the 5 nm grid or wider than a finger of the footprint
 
 The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w_GROUP}` by the group's width and `{pfet_GROUP}` by the pfet model that its flavour selects, and changes nothing else.
 
+## Sizing loop
+
+`gecas size CELL` searches the width vector of one C2MOS cell. It starts from the uniform vector, every group at 0.42 um with standard pfets, and moves one step at a time over a fixed ladder of finger widths. Every rung fits the cell's footprint, so the area never changes.
+
+| Devices | Rungs (um) |
+|---|---|
+| nfet | 0.42, 0.50, 0.60, 0.72, 0.86, 1.00, 1.20, 1.325 |
+| pfet | 0.42, 0.50, 0.60, 0.72, 0.86, 1.00, 1.20, 1.44, 1.72, 1.96 |
+
+Each ladder ends on the widest finger that the template holds. The neighbours of a vector are, in this order, each group one rung up and then one rung down, in the cell's group order (see Width vectors), and then the vector with the pfet flavour of the whole cell flipped between standard and hvt. A single group never changes flavour alone, because hvt and standard pfets side by side need a diffusion break that no footprint holds.
+
+Each candidate is evaluated at the loop's five corners, and each figure is then taken as its worst over them:
+
+| Corner | Figures | Worst taken as |
+|---|---|---|
+| `tt_027C_1v80` | delay, energy | greatest |
+| `ss_125C_1v60` | delay, energy | greatest |
+| `fs_125C_1v95` | retention, as the lowest clock frequency | greatest |
+| `ff_125C_1v95` | retention, as the lowest clock frequency | greatest |
+| `fs_125C_1v60` | DCVS contention level (XOR cells only) | greatest |
+
+The bounds are read from the locked `signoff/gecas.limits.toml` by figure name: `sizing.CELL_delay_ps`, `retention.CELL_fmin_mhz` and, for the XOR cells, `dcvs.CELL_contention_vdd`, with CELL the name without `gecas16__`. A missing row stops `gecas size` with the figure's name. A candidate is feasible when each worst figure is at or under its bound. Its violation is the sum, over the bounded figures, of each one's excess over its bound divided by the bound.
+
+Each step evaluates the neighbours of the current vector that were never evaluated, and then moves:
+
+- while the current vector is infeasible, to the neighbour with the least violation, leaving out failed candidates and vectors that the search has already moved to;
+- once it is feasible, to the feasible neighbour with the least energy, if that energy is lower than the current one's.
+
+Ties go to the first neighbour in the order above. A vector is evaluated once, and a step may move to a neighbour that an earlier step evaluated. The search ends when a feasible vector has no feasible neighbour of lower energy, when an infeasible one has no neighbour left to move to, or after 64 steps. Only a search that ends on a feasible vector writes `sizes/CELL.toml`, whose first line names the log. Otherwise the log names the least-violating vector found, the search is reported as failed, and the committed vector is left alone. The winner is compared with the uniform start at `ss_125C_1v60`: it improves on it when its delay or its energy there is lower. The search uses no random numbers and no time limits, so two runs give the same log.
+
+### Candidates
+
+A candidate that fails DRC or LVS, whose extraction fails, or whose benches give a missing, negative or non-numeric figure is logged with its reason and counts as infeasible. An error that is not the candidate's own, such as a missing tool or an unreadable sign-off report, stops the search.
+
+Each worker of the search evaluates its candidates in a folder of its own, `build/size/WORKER/`. It draws the cell at the candidate's vector and every other cell at its committed vector, and writes their GDS, schematics and LEF there, because sign-off checks every cell of the library. It then runs `signoff run signoff/gecas.toml --only drc,lvs,pex -D views=build/size/WORKER --out build/size/WORKER/signoff` from the project's root. The candidate passes when every drc, lvs and pex item of the cell passes, and the netlist that pex names, `build/size/WORKER/signoff/netlists/CELL.spice`, is the one that its benches simulate, with no second extraction. Sign-off locks its output folder, so two workers that shared one would stop each other, and a shared netlist would let one worker simulate another's candidate.
+
+`gecas candidate CELL --sizes DIR --worker NAME` runs this pipeline once, on the vector in `DIR/CELL.toml`, and prints the netlist's path or the failing item. The CPU time of a candidate is that of its sign-off run and its children, read from bash's `times`, so workers that run in threads of one process are counted apart. The table gives two runs of each on commit dcb80b2, one at a time, on this project's 8-core machine shared with other jobs.
+
+| Cell | Sign-off `-j` | Wall (s) | CPU (s) |
+|---|---|---|---|
+| `c2lat_1` | 1 | 11.0, 11.9 | 25.7, 28.7 |
+| `c2lat_1` | 4 | 9.2, 8.8 | 26.6, 28.3 |
+| `c2xor2_2` | 1 | 12.2, 10.5 | 28.8, 26.5 |
+| `c2xor2_2` | 4 | 8.5, 8.5 | 28.0, 27.1 |
+
+Nearly all of this is sign-off checking the 18 cells, so the cell hardly matters, and sign-off runs drc, lvs and pex at once, so a run at `-j 1` still keeps about 2.5 cores busy.
+
+The candidate benches that give delay, energy, retention and contention are not built yet. Until they are, `gecas size CELL` checks the cell and reads its limits, then stops before its first candidate with that reason, and writes nothing.
+
+### Log
+
+The log `sizes/CELL.log.csv` has a header, one line for each evaluated candidate, and a closing line. The columns are:
+
+| Column | Contents |
+|---|---|
+| `step` | the step that decided on the candidate (0 for the start), or `end` on the closing line |
+| `evaluated` | the step that evaluated it; earlier than `step` on the line of a step that moved to a vector evaluated before |
+| one column per group | the finger width in um |
+| `flavour` | `standard` or `hvt` |
+| `CORNER.FIGURE` | each figure at each of the loop's corners, for example `ss_125C_1v60.delay_ps` |
+| `worst.FIGURE` | the worst of each figure over the corners |
+| `violation`, `feasible` | the summed relative violation, and `yes` or `no` |
+| `decision` | `start`, `taken`, `not taken`, or `failed: REASON` |
+
+Figures are kept to 0.001 ps, 0.0001 fJ, 0.0001 MHz and 0.00001 VDD, and the search decides on the values as written, so a resumed search decides as an uninterrupted one. The closing line gives the winner, or the best vector of a failed search, with its figures, and its decision column gives the outcome, for example `winner after 14 steps, no feasible neighbour lowers the energy; improves 1`. A field that holds a comma is quoted.
+
+`gecas size` prints one line for each candidate as it finishes, with its worker, its figures and its wall and CPU time, and one line for each step's move. These lines go to standard output and never into the log, whose lines do not depend on the machine or on the number of workers.
+
+### Resuming
+
+The log is rewritten whole after every step, so an interrupted search leaves the log of its last finished step. Run the same `gecas size CELL` again to resume: it reads the log, replays the search from the start with the logged figures in place of evaluations, checks that every line it would write equals the logged one, and evaluates only from the first step that the log lacks. The resumed search ends with the same log as an uninterrupted one, with any number of workers. A log that has a closing line replays without evaluating anything.
+
+A log that `gecas size` would not have written stops it with the file and line named: a header of another cell, a line with too many or too few fields, a width off the ladder, a figure that is not a number, a line without its end of line, a line after the closing line, or a line that the replay does not give. The log and the cell's vector are then left as they are. To start a cell's search again, delete its log.
+
 ## Commands
 
 | Command | Writes |
@@ -193,6 +267,8 @@ The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w
 | `gecas liberty [CELL ...]` | `build/lib/gecas16__tt_027C_1v80.lib` and `build/lib/gecas16__ss_125C_1v60.lib`, from ngspice runs on `build/extracted/CELL.spice` |
 | `gecas verilog --liberty FILE [CELL ...]` | `build/verilog/CELL.v`, behavioural models, with a specify block in each clocked and static cell but the tie |
 | `gecas array` | `build/gds/gecas16__array.gds`, every cell in every orientation, for the readback test |
+| `gecas candidate CELL [--sizes DIR] [--worker NAME] [--jobs N]` | `build/size/WORKER/gds`, `lef` and `spice` of every cell, sign-off's drc, lvs and pex in `build/size/WORKER/signoff`, and the cell's netlist `build/size/WORKER/signoff/netlists/CELL.spice` (see Sizing loop) |
+| `gecas size CELL [--sizes DIR] [--limits FILE]` | `DIR/CELL.log.csv` and, from a feasible search, `DIR/CELL.toml` (see Sizing loop; the candidate benches are not built yet) |
 | `gecas shapes`, `gecas cells`, `gecas uniform` | the drawn rectangles, the cells and their sizes, the uniform-start vectors, on standard output |
 
 Options: `--build DIR` and `--sizes DIR` move the output and the width vectors, `--kit NAME` picks another kit under `$PDK_ROOT`, and `--liberty FILE` names the typical-corner Liberty file that the models take their delays from. `gecas liberty` also takes `--corner NAME` (repeatable, a corner of `--limits FILE`, which is `signoff/gecas.limits.toml` by default), `--extracted DIR` (default `build/extracted`) and `--jobs N` (ngspice sessions at once, by default the machine's cores).
@@ -331,7 +407,8 @@ In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows,
 
 | Test | What it checks |
 |---|---|
-| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two free met1 tracks at four vectors (see Pin access), the track count itself, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, and the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`) |
+| `cargo test` | geometry, flips, the GDS record coding, the kit's layer map, width vectors, every bad input of `tests/cases/`, every signal pin on a site centre and reaching two free met1 tracks at four vectors (see Pin access), the track count itself, the Liberty reader and the specify blocks against `tests/cases/liberty/specify.lib`, the devices of the written XOR schematic by type and gate net (`tests/xor_schematic.rs`), the loop's ladders, corner list, worst-corner aggregation, limits and neighbours (`src/size/mod.rs`), `gecas size` on a missing limit row, the candidate pipeline's reading of sign-off's report on the cases of `tests/cases/size_pipeline` and two reports of real runs in `tests/fixtures/size_pipeline`, its stand-in sign-off runs (SIGNOFF ERROR, a crash, a missing command, no report, no netlist), and two workers that extract the uniform and the widest `c2lat_1` at once and each read back their own device widths (`tests/size_pipeline.rs`, which needs `signoff` and `PDK_ROOT` and fails without them) |
+| `tests/size_search.rs` (`cargo test`) | the search on stand-in cells, RC models of a C2MOS cell with three or four groups: an infeasible start that ends feasible and faster, a feasible start that ends at the start with `improves 0`, the whole-cell flip to hvt where retention needs it, the tie rule, one evaluation per vector, the 64-step cap and the end with no neighbour left (no winner written), failing candidates and missing or non-numeric figures with their reasons, a search interrupted after 3 and 17 evaluations and resumed with one and three workers against an uninterrupted log, a finished log replayed, nine garbled or truncated logs (each refused with its file and line and left as it was), and each candidate's wall and CPU time printed outside the log |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load, the tie's constant outputs having none |
@@ -349,6 +426,8 @@ The XOR schematic test writes `gecas16__c2xor2_1.spice` with `gecas schematic` i
 | C and CB swapped on the latch | `tests/faults/latch_clock_swap.patch` | sign-off's `logic` check |
 | One cross-coupled gate connection cut in the XOR | `tests/faults/xor_cross_gate_cut.patch` | sign-off's `lvs` check |
 | XOR outputs swapped | `tests/faults/xor_outputs_swapped.patch` | sign-off's `logic` check |
+| The loop's aggregation takes each figure's best corner | `tests/faults/loop_best_corner.patch` | the aggregation test, run by sign-off's faults check, which prints `worst delay_ps over two corners` |
+| `ss_125C_1v60` deleted from the loop's corner list | `tests/faults/loop_corner_deleted.patch` | the corner-set test, run by sign-off's faults check, which prints `the loop's corner list differs` |
 
 Sign-off's logic check simulates each cell against its Verilog model and its Liberty function, so the XOR output swap and the latch's swapped clocks are caught by that check.
 
@@ -381,6 +460,11 @@ Three weaknesses of the characterisation are known. The second leaves one item o
 | A rises with B high | 179.9 | 433.8 |
 
 - Where a cell loses its value before its delay has grown by 10 %, as the NOR2 and XOR2 setups do, the search returns the least passing gap of its last round. Such a limit sits on the search's grid of about 12 ps, so a different host whose ngspice flips one run at that edge could rebuild it a grid step away, past the 1 % that sign-off's rebuilt check allows.
+
+The sizing loop has these known limits:
+
+- The step rule moves an infeasible vector to the neighbour with the least summed violation, so it cannot trade one limit against another over two steps. On a stand-in latch whose standard pull-up misses retention by about a third (26 MHz against 20), the flip to hvt costs more delay violation than it saves at every vector on the way, and the search ends at the step cap with no winner although the widest hvt vector is feasible (`a_mild_retention_miss_keeps_the_walk_standard` in `tests/size_search.rs`, a listed miss that prints its outcome and does not fail). The extracted cells miss retention with standard pfets at their widest fingers by 5 to 6 times, where the flip is taken, but a cell between the two cases can end as this one does.
+- Each candidate's sign-off run checks all 18 cells of `signoff/gecas.toml`, about 27 CPU-s, where a run on `c2lat_1` and the tap alone took 10.2 CPU-s (Design review of the architecture, finding 20). A search of 30 steps of 9 neighbours then spends about 2 CPU-hours in sign-off.
 
 The row4 block and its testbench have these known limits:
 
