@@ -185,7 +185,7 @@ The schematic of each cell is `cells/CELL.sp.in`. `gecas schematic` replaces `{w
 
 ## Sizing loop
 
-`gecas size CELL` searches the width vector of one C2MOS cell. It starts from the uniform vector, every group at 0.42 um with standard pfets, and moves one step at a time over a fixed ladder of finger widths. Every rung fits the cell's footprint, so the area never changes.
+`gecas size CELL` searches the width vector of one C2MOS cell. It starts from the uniform vector, every group at 0.42 um with standard pfets, and moves one step at a time over a fixed ladder of finger widths. Every rung fits the cell's footprint, so the area never changes. The candidate benches are not built yet, so `gecas size` cannot run a search yet (see Candidates), and the search is tested on stand-in cells (see Tests).
 
 | Devices | Rungs (um) |
 |---|---|
@@ -249,7 +249,7 @@ The log `sizes/CELL.log.csv` has a header, one line for each evaluated candidate
 
 Figures are kept to 0.001 ps, 0.0001 fJ, 0.0001 MHz and 0.00001 VDD, and the search decides on the values as written, so a resumed search decides as an uninterrupted one. The closing line gives the winner, or the best vector of a failed search, with its figures, and its decision column gives the outcome, for example `winner after 14 steps, no feasible neighbour lowers the energy; improves 1`. A field that holds a comma is quoted.
 
-`gecas size` prints one line for each candidate as it finishes, with its worker, its figures and its wall and CPU time, and one line for each step's move. These lines go to standard output and never into the log, whose lines do not depend on the machine or on the number of workers.
+`gecas size` prints one line for each candidate as it finishes, with its worker, its figures and its wall and CPU time, and one line for each step's move. These lines go to standard output and never into the log, whose lines depend neither on the number of workers nor on which worker finishes first.
 
 ### Resuming
 
@@ -482,18 +482,18 @@ CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-
 
 | Stage | Plan (CPU-min) | Measured wall (s) | Measured CPU (s) |
 |---|---|---|---|
-| Install and build | 6 | 31.4 | 92.6 |
-| Unit tests and readback | (in the above) | 30.8 | 70.5 |
-| Draw, schematics, extraction, view reading | 3 | 17.9 | 28.1 |
-| Widest fingers and width steps, three sign-off runs | | 69.8 | 189.2 |
-| Characterisation, 2 corners | 45 | 252.3 | 1762.6 |
-| Second simulation of Liberty figures | | 142.5 | 140.8 |
-| `make row4`, place and route and GDS merge | 5 | 45.5 | 58.6 |
-| Row testbench and the flow's error test | (in the above) | 33.2 | 39.0 |
-| `signoff run`, whole, with the three faults | 50 | 248.2 | 925.7 |
-| Whole `.ci/run` | 109 | 873.3 | 3308.6 |
+| Install and build | 6 | 48.2 | 134.8 |
+| Unit tests and readback, with the two workers of the pipeline test | (in the above) | 58.5 | 171.3 |
+| Draw, schematics, extraction, view reading | 3 | 18.2 | 28.8 |
+| Widest fingers and width steps, three sign-off runs | | 68.0 | 186.3 |
+| Characterisation, 2 corners | 45 | 246.7 | 1749.5 |
+| Second simulation of Liberty figures | | 137.7 | 137.5 |
+| `make row4`, place and route and GDS merge | 5 | 51.3 | 65.0 |
+| Row testbench and the flow's error test | (in the above) | 32.4 | 40.1 |
+| `signoff run`, whole, with the five faults | 50 | 206.4 | 721.8 |
+| Whole `.ci/run` | 109 | 869.6 | 3237.0 |
 
-The figures come from `.ci/run` on a clean clone of commit f87f09f, with an empty HOME, on this project's 8-core machine. The whole run used 55.1 CPU-minutes, 29.4 of them in characterisation and 15.4 in sign-off, so on a 2-core machine it needs about 28 minutes. Characterisation ran 430 ngspice sessions on 8 workers, 18 more than before the static cells, and took 27 % more CPU time than in the run of commit 2acfdbf. In the run of commit 8b92c8b, which ran the sessions of the clocked cells alone, the setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs, and the delay tables took 22 %, in 3,800 transients of about 90 ms. The OpenROAD pin-access probe (see Pin access) is not part of CI and took 61 s of wall time for its five runs.
+The figures come from `.ci/run` on a clean clone of commit f63c3df, with an empty HOME, on this project's 8-core machine. The whole run used 54.0 CPU-minutes, 29.2 of them in characterisation and 12.0 in sign-off, so on a 2-core machine it needs about 27 minutes. The unit tests and readback took 101 CPU-s more than in the run of commit f87f09f. The new tests include the pipeline test, which runs sign-off's drc, lvs and pex for two candidates at once. Sign-off's faults check ran the two loop faults as `cargo test` commands in its copies of the project, and all five faults in 171 s. Characterisation ran 430 ngspice sessions on 8 workers. In the run of commit 8b92c8b, which ran the sessions of the clocked cells alone, the setup and hold searches took 76 % of its time, in 20,736 short transients of about 57 ms each, because each point takes 16 transients where the plan counted 6 runs, and the delay tables took 22 %, in 3,800 transients of about 90 ms. The OpenROAD pin-access probe (see Pin access) is not part of CI and took 61 s of wall time for its five runs.
 
 ## Packages
 
