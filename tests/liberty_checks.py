@@ -14,18 +14,27 @@ CORNER = "tt_027C_1v80"
 VDD = 1.8
 TEMP = 27
 # Table point of every check: 150 ps edges, the rated load for delays and
-# energy, the least load for the constraints as characterised
+# energy, the least load for hold and max_capacitance for setup, as
+# characterised
 SLEW = 0.15
 LOAD = 0.005
 LIGHT_FF = 0.5
+# Setup: the far run's data lead, and when the stored level is read after
+# the closing edge
+FAR_SETUP = 8e-9
+READ_AFTER = 1e-9
 
 # Clock arc whose slew depends on which input moved while the cell held:
-# C to X falling of the drive-2 XOR at the slow corner, 50 ps and 5 fF
+# X falling as the drive-2 XOR opens at the slow corner, at the points of
+# sign-off's arcs check (clock edge in ns, load in pF, related pin)
 XOR = "gecas16__c2xor2_2"
 SLOW = "ss_125C_1v60"
 SLOW_MODEL, SLOW_TEMP, SLOW_VDD = "ss", 125, 1.6
-ARC_SLEW = 0.05
-ARC_LOAD = 0.005
+ARC_POINTS = [(0.05, 0.005, "C"), (0.3, 0.002, "CB")]
+# Edges that close the cell and move its data, and the least time that a
+# state stands, as in gecas liberty
+SET_UP_SLEW = 0.05
+LEAST_HOLD = 2e-9
 
 # Static cells: the inverter's input against the gate capacitance of its
 # devices, and the clock inverter at its rated load and at the row's clock
@@ -135,7 +144,7 @@ def stated(library, cell, pin, group, related, table, first, second=None, kind=N
 
 
 def load_limits(library):
-    """Each output's max_capacitance against the last load of its delay tables, as
+    """Each output's max_capacitance and the last load of its delay tables, as
     (name, limit, last load), and the names of the constant outputs, which have
     neither tables nor a limit."""
     found, constants = [], []
@@ -249,6 +258,11 @@ def wiring_capacitance(netlist_text, cell, pin, opposite):
     return total, count
 
 
+def rated_within(limit, last):
+    """Whether an output's max_capacitance lies within its tables."""
+    return 0 < limit <= last * (1 + 1e-6)
+
+
 def leakage(library, cell, when):
     body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
     for _, text in groups(body, "leakage_power"):
@@ -336,16 +350,51 @@ def leakage_run(head, folder):
     return -VDD * amperes / 1e-9
 
 
-def constraint_run(head, folder, kind, gap):
-    """D rising a gap before (setup) or after (hold) C rises, and 2 ns away:
-    the data-to-output delays, or the held output's lowest levels."""
+def setup_run(head, folder, rising, gap, load):
+    """D moving a gap before C rises, and 8 ns before, with a load in pF on
+    Y: the delays from D to Y's last crossing of half the supply, and Y
+    1 ns after the close."""
+    edge = ramp(SLEW) * 1e-9
+    half = edge / 2
+    lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
+    lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
+    lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
+    clock = FAR_SETUP + 1e-9
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    trig, targ = ("rise", "fall") if rising else ("fall", "rise")
+    read = clock + READ_AFTER
+    deck = "\n".join(lines + [
+        f"vc c 0 pwl(0 0 {clock - half} 0 {clock + half} {VDD})",
+        f"vcb cb 0 pwl(0 {VDD} {clock - half} {VDD} {clock + half} 0)",
+    ] + [f"vd{name} d{name} 0 pwl(0 {low} {at - half} {low} {at + half} {high})" for name, at in (("n", clock - gap), ("f", clock - FAR_SETUP))] + [
+        f"cn yn 0 {load}p", f"cf yf 0 {load}p",
+        f".tran 1p {read + 0.1e-9}",
+        f".meas tran dnear trig v(dn) val={VDD / 2} {trig}=1 targ v(yn) val={VDD / 2} {targ}=last",
+        f".meas tran dfar trig v(df) val={VDD / 2} {trig}=1 targ v(yf) val={VDD / 2} {targ}=last",
+        f".meas tran ystored find v(yn) at={read}",
+    ])
+    log = run(deck, folder, f"setup_{'rise' if rising else 'fall'}")
+    return measured(log, "dnear"), measured(log, "dfar"), measured(log, "ystored")
+
+
+def setup_criteria(near, far, stored, rising):
+    """Push-out of the delay, and the stored Y's distance from its rail as a
+    share of VDD; Y = !D, so a rising D stores 0."""
+    if far <= 0:
+        raise Failure(f"the far run's delay is {far}")
+    return near / far - 1, abs(stored - (0.0 if rising else VDD)) / VDD
+
+
+def hold_run(head, folder, gap):
+    """D rising a gap after C rises, and 2 ns after: the held output's
+    lowest levels."""
     clock_edge = ramp(SLEW) * 1e-9
     lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
     lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
     lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
     clock = 3e-9
-    near = clock - gap if kind == "setup" else clock + gap
-    far = clock - 2e-9 if kind == "setup" else clock + 2e-9
+    near = clock + gap
+    far = clock + 2e-9
     half = clock_edge / 2
     deck = "\n".join(lines + [
         f"vc c 0 pwl(0 0 {clock - half} 0 {clock + half} 1.8)",
@@ -354,16 +403,10 @@ def constraint_run(head, folder, kind, gap):
         f"vdf df 0 pwl(0 0 {far - half} 0 {far + half} 1.8)",
         f"cn yn 0 {LIGHT_FF}f", f"cf yf 0 {LIGHT_FF}f",
         ".tran 1p 8n",
-    ] + ([
-        ".meas tran dnear trig v(dn) val=0.9 rise=1 targ v(yn) val=0.9 fall=last",
-        ".meas tran dfar trig v(df) val=0.9 rise=1 targ v(yf) val=0.9 fall=last",
-    ] if kind == "setup" else [
         f".meas tran ynear min v(yn) from={min(near, clock) - half} to=8n",
         f".meas tran yfar min v(yf) from={min(far, clock) - half} to=8n",
-    ]))
-    log = run(deck, folder, kind)
-    if kind == "setup":
-        return measured(log, "dnear"), measured(log, "dfar")
+    ])
+    log = run(deck, folder, "hold")
     return (VDD - measured(log, "ynear")) / VDD, (VDD - measured(log, "yfar")) / VDD
 
 
@@ -421,32 +464,62 @@ def static_checks(library, extracted, folder):
     return all(results)
 
 
-def ways_run(head, folder):
-    """Delay and 20 to 80 % slew of X falling as C opens, after each way of
-    moving one input while the cell held X high: (way, delay, slew) in ps."""
+def hold_time(library, cell, load):
+    """How long each state stands before the cell opens, in seconds: four
+    delays and five transitions of the slowest data arc at 20 ps and the
+    load, and no less than 2 ns."""
+    found = LEAST_HOLD
+    body = block(library, rf"cell\s*\(\s*\"{cell}\"\s*\)\s*\{{")
+    arcs = 0
+    for _, pin in groups(body, "pin"):
+        for _, timing in groups(pin, "timing"):
+            if attribute(timing, "timing_type") != "combinational":
+                continue
+            arcs += 1
+            for edge in ("rise", "fall"):
+                delay = interpolated(block(timing, rf"\bcell_{edge}\s*\(\"[^\"]*\"\)\s*\{{"), 0.02, load)
+                slew = interpolated(block(timing, rf"\b{edge}_transition\s*\(\"[^\"]*\"\)\s*\{{"), 0.02, load)
+                found = max(found, (4 * delay + 5 * slew) * 1e-9)
+    if not arcs:
+        raise Failure(f"{cell} has no data arc")
+    return found
+
+
+def ways_run(head, folder, slew, load, hold):
+    """Delay and 20 to 80 % slew of X falling as C opens with an edge of
+    slew ns onto load pF, after each way of moving one input while the cell
+    held X high: (way, delay, slew) in ps. The cell closes and its data
+    moves with 50 ps edges, and each state stands for hold seconds."""
     vdd = SLOW_VDD
-    close, move, opening, end = 2e-9, 8e-9, 14e-9, 17e-9
-    edge = ramp(ARC_SLEW) * 1e-9
+    quick = ramp(SET_UP_SLEW) * 1e-9
+    edge = ramp(slew) * 1e-9
+    close = 1e-9
+    move = close + hold
+    opening = move + hold + edge
+    end = opening + edge / 2 + 6e-9
     dut = head.split("\n")[-1]
-    lines = head.split("\n")[:-1] + [
-        f"vc c 0 pwl(0 0 {close} 0 {close + edge} {vdd} {opening} {vdd} {opening + edge} 0)",
-        f"vcb cb 0 pwl(0 {vdd} {close} {vdd} {close + edge} 0 {opening} 0 {opening + edge} {vdd})",
-    ]
+
+    def clock(start_high):
+        low, high = (vdd, 0.0) if start_high else (0.0, vdd)
+        return (f"pwl(0 {low} {close - quick / 2} {low} {close + quick / 2} {high} "
+                f"{opening - edge / 2} {high} {opening + edge / 2} {low})")
+
+    lines = head.split("\n")[:-1] + [f"vc c 0 {clock(False)}", f"vcb cb 0 {clock(True)}"]
     for k, (_, before, after) in enumerate(WAYS):
         nets = {port: f"{port}{k}" for port in ("a", "a_n", "b", "b_n", "x", "x_n")}
         lines.append(" ".join(nets.get(word, word) if i > 0 else f"xway{k}" for i, word in enumerate(dut.split())))
         for port, old, new in (("a", before[0], after[0]), ("b", before[1], after[1])):
             for net, low, high in ((nets[port], old, new), (nets[port + "_n"], 1 - old, 1 - new)):
-                lines.append(f"v{net} {net} 0 pwl(0 {low * vdd} {move} {low * vdd} {move + edge} {high * vdd})")
-        lines += [f"cx{k} {nets['x']} 0 {ARC_LOAD * 1e-12}", f"cxn{k} {nets['x_n']} 0 {ARC_LOAD * 1e-12}"]
-        start = opening - 1e-10
+                lines.append(f"v{net} {net} 0 pwl(0 {low * vdd} {move - quick / 2} {low * vdd} {move + quick / 2} {high * vdd})")
+        lines += [f"cx{k} {nets['x']} 0 {load * 1e-12}", f"cxn{k} {nets['x_n']} 0 {load * 1e-12}"]
+        start = opening - edge / 2 - 1e-11
         lines += [
             f".meas tran delay{k} trig v(c) val={vdd / 2} fall=1 targ v(x{k}) val={vdd / 2} fall=1 td={start}",
             f".meas tran high{k} when v(x{k})={0.8 * vdd} fall=1 td={start}",
             f".meas tran low{k} when v(x{k})={0.2 * vdd} fall=1 td={start}",
         ]
     lines.append(f".tran 1p {end}")
-    log = run("\n".join(lines), folder, "clock_ways")
+    log = run("\n".join(lines), folder, f"clock_ways_{slew * 1e3:.0f}ps_{load * 1e3:g}fF")
     return [(name, measured(log, f"delay{k}") * 1e12, (measured(log, f"low{k}") - measured(log, f"high{k}")) * 1e12)
             for k, (name, _, _) in enumerate(WAYS)]
 
@@ -480,8 +553,8 @@ def checks(library, netlist, folder):
 
     # Check that no output is rated past its tables' last load
     limits, constants = load_limits(library)
-    wrong = [name for name, limit, last in limits if not math.isclose(limit, last, rel_tol=1e-6)]
-    print(f"liberty_checks max_capacitance of {len(limits)} outputs equals their tables' last load: {'ok' if not wrong else 'FAILED ' + ', '.join(wrong)}")
+    wrong = [name for name, limit, last in limits if not rated_within(limit, last)]
+    print(f"liberty_checks max_capacitance of {len(limits)} outputs within their tables' last load: {'ok' if not wrong else 'FAILED ' + ', '.join(wrong)}")
     print(f"liberty_checks {len(constants)} constant outputs without tables or limit: {', '.join(constants) or 'none'}")
     results.append(not wrong)
 
@@ -494,32 +567,47 @@ def checks(library, netlist, folder):
     # Leakage of the open cell with D high
     results.append(near("leakage !C&D (nW)", leakage_run(head, folder), leakage(library, CELL, "!C&D"), 0.05))
 
-    # Setup: the delay has grown by the stated share at the stated time
-    setup = stated(library, CELL, "D", "timing", "C", "rise_constraint", SLEW, SLEW, "setup_rising")
-    pushed, free = constraint_run(head, folder, "setup", setup * 1e-9)
-    results.append(within(f"setup of D rise {setup * 1e3:.1f} ps: delay push-out", pushed / free - 1, 0.05, 0.15))
+    # Setup at max_capacitance: the delay has grown by a tenth, or Y is
+    # stored a tenth of VDD from its rail, whichever is reached first
+    _, output = pin_group(library, CELL, "Y")
+    rated = float(attribute(output, "max_capacitance"))
+    for rising in (True, False):
+        table = "rise_constraint" if rising else "fall_constraint"
+        setup = stated(library, CELL, "D", "timing", "C", table, SLEW, SLEW, "setup_rising")
+        near_delay, far_delay, stored = setup_run(head, folder, rising, setup * 1e-9, rated)
+        pushed, distance = setup_criteria(near_delay, far_delay, stored, rising)
+        edge = "rise" if rising else "fall"
+        print(f"liberty_checks setup of D {edge} {setup * 1e3:.1f} ps at {rated * 1e3:g} fF: push-out {pushed:.4f}, "
+              f"stored Y {stored:.3f} V, {distance:.4f} VDD from its rail")
+        results.append(within(f"setup of D {edge}: the larger of push-out and stored distance", max(pushed, distance), 0.05, 0.15))
 
     # Hold: the held output moves by the stated share more than with data far away
     hold = stated(library, CELL, "D", "timing", "C", "rise_constraint", SLEW, SLEW, "hold_rising")
-    moved, still = constraint_run(head, folder, "hold", hold * 1e-9)
+    moved, still = hold_run(head, folder, hold * 1e-9)
     results.append(within(f"hold of D rise {hold * 1e3:.1f} ps: extra movement of the held Y", moved - still, 0.05, 0.15))
     return all(results)
 
 
 def clock_way_checks(library, netlist, folder):
-    """C to X falling of the drive-2 XOR, taken from the slowest way of
+    """X falling as the drive-2 XOR opens, taken from the slowest way of
     moving an input while the cell held, as the slow library states it."""
     head = header(netlist, XOR, SLOW_MODEL, SLOW_TEMP, SLOW_VDD)
-    ways = ways_run(head, folder)
-    for name, delay, slew in ways:
-        print(f"liberty_checks {XOR} C to X fall after {name}: delay {delay:.1f} ps, slew {slew:.1f} ps")
-    name, delay, slew = slowest(ways)
-    stated_delay = stated(library, XOR, "X", "timing", "C", "cell_fall", ARC_SLEW, ARC_LOAD) * 1e3
-    stated_slew = stated(library, XOR, "X", "timing", "C", "fall_transition", ARC_SLEW, ARC_LOAD) * 1e3
-    return all([
-        near(f"{XOR} C to X fall delay at {SLOW}, slowest way ({name}) (ps)", delay, stated_delay, 0.05, 2.0),
-        near(f"{XOR} C to X fall slew at {SLOW}, same way (ps)", slew, stated_slew, 0.05, 2.0),
-    ])
+    results = []
+    for slew, load, related in ARC_POINTS:
+        hold = hold_time(library, XOR, load)
+        point = f"{slew * 1e3:.0f} ps and {load * 1e3:g} fF"
+        print(f"liberty_checks {XOR} {related} to X fall at {SLOW}, {point}: each state stands {hold * 1e9:.3f} ns")
+        ways = ways_run(head, folder, slew, load, hold)
+        for name, delay, edge in ways:
+            print(f"liberty_checks {XOR} {related} to X fall at {point} after {name}: delay {delay:.1f} ps, slew {edge:.1f} ps")
+        name, delay, edge = slowest(ways)
+        stated_delay = stated(library, XOR, "X", "timing", related, "cell_fall", slew, load) * 1e3
+        stated_slew = stated(library, XOR, "X", "timing", related, "fall_transition", slew, load) * 1e3
+        results += [
+            near(f"{XOR} {related} to X fall delay at {SLOW}, {point}, slowest way ({name}) (ps)", delay, stated_delay, 0.05, 2.0),
+            near(f"{XOR} {related} to X fall slew at {SLOW}, {point}, same way (ps)", edge, stated_slew, 0.05, 2.0),
+        ]
+    return all(results)
 
 
 def self_test():
@@ -547,11 +635,12 @@ def self_test():
     timing = 'timing () { related_pin : "D"; cell_rise ("t") { index_1 ("0.1"); index_2 ("0.5, 40"); values ("1, 2"); } }'
     outputs = [f'library ("x") {{ cell ("c") {{ pin ("Y") {{ direction : "output"; max_capacitance : {limit}; {timing} }} }} }}'
                for limit in (40, 40.0001)]
-    if [math.isclose(limit, last, rel_tol=1e-6) for _, limit, last in (load_limits(text)[0][0] for text in outputs)] != [True, False]:
-        print("self-test max_capacitance: a limit past the last load NOT refused")
+    outputs.append(outputs[0].replace("max_capacitance : 40;", "max_capacitance : 10;"))
+    if [rated_within(limit, last) for _, limit, last in (load_limits(text)[0][0] for text in outputs)] != [True, False, True]:
+        print("self-test max_capacitance: a limit past the last load NOT refused, or one below it refused")
         passed = False
     else:
-        print("self-test max_capacitance: a limit past the last load refused")
+        print("self-test max_capacitance: a limit past the last load refused, the last load and one below it taken")
 
     # Constant outputs go without tables; any other output without them fails
     rated = f'pin ("Y") {{ direction : "output"; max_capacitance : 40; {timing} }}'
@@ -635,6 +724,43 @@ def self_test():
         passed = False
     except Failure as error:
         print(f"self-test no way: refused ({error})")
+    # Hold time: the slower data arc sets it in either order, and 2 ns at least
+    def arc(pin, delay):
+        tables = "".join(f'{name} ("t") {{ index_1 ("0.02, 0.05"); index_2 ("0.001, 0.01"); values ("{delay}, {delay}", "9, 9"); }} '
+                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+        return f'timing () {{ related_pin : "{pin}"; timing_type : "combinational"; {tables}}}'
+    clock_arc = 'timing () { related_pin : "C"; timing_type : "falling_edge"; cell_rise ("t") { index_1 ("0.02"); index_2 ("0.001"); values ("99"); } }'
+    for first, second in ((0.5, 0.3), (0.3, 0.5)):
+        cell = f'library ("x") {{ cell ("c") {{ pin ("X") {{ {arc("A", first)} {arc("B", second)} {clock_arc} }} }} }}'
+        if not math.isclose(hold_time(cell, "c", 0.005), 4.5e-9):
+            print(f"self-test hold time of arcs {first} and {second}: {hold_time(cell, 'c', 0.005)}")
+            passed = False
+    fast = f'library ("x") {{ cell ("c") {{ pin ("X") {{ {arc("A", 0.1)} }} }} }}'
+    if hold_time(fast, "c", 0.005) != 2e-9:
+        print("self-test hold time of a fast arc: not 2 ns")
+        passed = False
+    print("self-test hold time: the slower arc in either order, the clock arc left out, 2 ns at least")
+    try:
+        hold_time(f'library ("x") {{ cell ("c") {{ pin ("X") {{ {clock_arc} }} }} }}', "c", 0.005)
+        print("self-test a cell without a data arc: NOT refused")
+        passed = False
+    except Failure as error:
+        print(f"self-test a cell without a data arc: refused ({error})")
+
+    # Setup criteria: Y stores 0 after D rises and VDD after D falls
+    for near_delay, stored, rising, wanted in [(110.0, 0.0, True, (0.1, 0.0)), (100.0, 1.62, False, (0.0, 0.1)),
+                                               (100.0, 0.18, True, (0.0, 0.1))]:
+        found = setup_criteria(near_delay, 100.0, stored, rising)
+        if not all(math.isclose(a, b, abs_tol=1e-12) for a, b in zip(found, wanted)):
+            print(f"self-test setup criteria of {near_delay} and {stored} V: {found}, expected {wanted}")
+            passed = False
+    print("self-test setup criteria: push-out and stored distance of both edges")
+    try:
+        setup_criteria(100.0, 0.0, 0.0, True)
+        print("self-test a far run without delay: NOT refused")
+        passed = False
+    except Failure as error:
+        print(f"self-test a far run without delay: refused ({error})")
     if stated(library, "c", "Y", "timing", "D", "cell_rise", 0.2, 0.5) != 2.0:
         print("self-test a grid point: wrong entry")
         passed = False

@@ -28,8 +28,8 @@ module gecas16__c2lat_1 (
     (D => Y) = (0.2747, 0.1165);
     (C => Y) = (0.2509, 0.1145);
     (CB => Y) = (0.2509, 0.1145);
-    $setuphold(posedge C, D, 0.2360, -0.0630);
-    $setuphold(negedge CB, D, 0.2360, -0.0630);
+    $setuphold(posedge C, D, 0.8706, -0.0630);
+    $setuphold(negedge CB, D, 0.8706, -0.0630);
   endspecify
 endmodule
 `endcelldefine

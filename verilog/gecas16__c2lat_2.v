@@ -28,8 +28,8 @@ module gecas16__c2lat_2 (
     (D => Y) = (0.2643, 0.1131);
     (C => Y) = (0.2405, 0.1110);
     (CB => Y) = (0.2405, 0.1110);
-    $setuphold(posedge C, D, 0.2079, -0.0571);
-    $setuphold(negedge CB, D, 0.2079, -0.0571);
+    $setuphold(posedge C, D, 0.8471, -0.0571);
+    $setuphold(negedge CB, D, 0.8471, -0.0571);
   endspecify
 endmodule
 `endcelldefine

@@ -30,10 +30,10 @@ module gecas16__c2nand2_1 (
     (B => Y) = (0.3087, 0.1478);
     (C => Y) = (0.2647, 0.1380);
     (CB => Y) = (0.2647, 0.1380);
-    $setuphold(posedge C, A, 0.2440, -0.0793);
-    $setuphold(negedge CB, A, 0.2440, -0.0793);
-    $setuphold(posedge C, B, 0.2600, -0.0899);
-    $setuphold(negedge CB, B, 0.2600, -0.0899);
+    $setuphold(posedge C, A, 0.8859, -0.0793);
+    $setuphold(negedge CB, A, 0.8859, -0.0793);
+    $setuphold(posedge C, B, 0.9126, -0.0899);
+    $setuphold(negedge CB, B, 0.9126, -0.0899);
   endspecify
 endmodule
 `endcelldefine

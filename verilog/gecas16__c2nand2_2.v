@@ -30,10 +30,10 @@ module gecas16__c2nand2_2 (
     (B => Y) = (0.2882, 0.1452);
     (C => Y) = (0.2426, 0.1350);
     (CB => Y) = (0.2426, 0.1350);
-    $setuphold(posedge C, A, 0.2280, -0.0796);
-    $setuphold(negedge CB, A, 0.2280, -0.0796);
-    $setuphold(posedge C, B, 0.2280, -0.0788);
-    $setuphold(negedge CB, B, 0.2280, -0.0788);
+    $setuphold(posedge C, A, 0.8763, -0.0796);
+    $setuphold(negedge CB, A, 0.8763, -0.0796);
+    $setuphold(posedge C, B, 0.8756, -0.0788);
+    $setuphold(negedge CB, B, 0.8756, -0.0788);
   endspecify
 endmodule
 `endcelldefine

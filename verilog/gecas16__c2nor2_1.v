@@ -30,10 +30,10 @@ module gecas16__c2nor2_1 (
     (B => Y) = (0.5574, 0.1235);
     (C => Y) = (0.4670, 0.1150);
     (CB => Y) = (0.4670, 0.1150);
-    $setuphold(posedge C, A, 0.3960, -0.0783);
-    $setuphold(negedge CB, A, 0.3960, -0.0783);
-    $setuphold(posedge C, B, 0.4200, -0.0726);
-    $setuphold(negedge CB, B, 0.4200, -0.0726);
+    $setuphold(posedge C, A, 1.6458, -0.0783);
+    $setuphold(negedge CB, A, 1.6458, -0.0783);
+    $setuphold(posedge C, B, 1.6591, -0.0726);
+    $setuphold(negedge CB, B, 1.6591, -0.0726);
   endspecify
 endmodule
 `endcelldefine

@@ -30,10 +30,10 @@ module gecas16__c2nor2_2 (
     (B => Y) = (0.5316, 0.1192);
     (C => Y) = (0.4549, 0.1101);
     (CB => Y) = (0.4549, 0.1101);
-    $setuphold(posedge C, A, 0.3600, -0.0713);
-    $setuphold(negedge CB, A, 0.3600, -0.0713);
-    $setuphold(posedge C, B, 0.3600, -0.0707);
-    $setuphold(negedge CB, B, 0.3600, -0.0707);
+    $setuphold(posedge C, A, 1.6168, -0.0713);
+    $setuphold(negedge CB, A, 1.6168, -0.0713);
+    $setuphold(posedge C, B, 1.6151, -0.0707);
+    $setuphold(negedge CB, B, 1.6151, -0.0707);
   endspecify
 endmodule
 `endcelldefine

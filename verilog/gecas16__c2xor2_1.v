@@ -44,14 +44,14 @@ module gecas16__c2xor2_1 (
     (B_N => X_N) = (0.8820, 0.1961);
     (C => X_N) = (0.8025, 0.1785);
     (CB => X_N) = (0.8025, 0.1785);
-    $setuphold(posedge C, A, 0.5280, -0.1009);
-    $setuphold(negedge CB, A, 0.5280, -0.1009);
-    $setuphold(posedge C, A_N, 0.5280, -0.1009);
-    $setuphold(negedge CB, A_N, 0.5280, -0.1009);
-    $setuphold(posedge C, B, 0.6240, -0.1032);
-    $setuphold(negedge CB, B, 0.6240, -0.1032);
-    $setuphold(posedge C, B_N, 0.6240, -0.1032);
-    $setuphold(negedge CB, B_N, 0.6240, -0.1032);
+    $setuphold(posedge C, A, 1.6881, -0.1009);
+    $setuphold(negedge CB, A, 1.6881, -0.1009);
+    $setuphold(posedge C, A_N, 1.6881, -0.1009);
+    $setuphold(negedge CB, A_N, 1.6881, -0.1009);
+    $setuphold(posedge C, B, 1.7651, -0.1032);
+    $setuphold(negedge CB, B, 1.7651, -0.1032);
+    $setuphold(posedge C, B_N, 1.7651, -0.1032);
+    $setuphold(negedge CB, B_N, 1.7651, -0.1032);
   endspecify
 endmodule
 `endcelldefine

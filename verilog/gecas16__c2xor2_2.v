@@ -44,14 +44,14 @@ module gecas16__c2xor2_2 (
     (B_N => X_N) = (0.9265, 0.1942);
     (C => X_N) = (0.8233, 0.1678);
     (CB => X_N) = (0.8233, 0.1678);
-    $setuphold(posedge C, A, 0.5280, -0.1070);
-    $setuphold(negedge CB, A, 0.5280, -0.1070);
-    $setuphold(posedge C, A_N, 0.5280, -0.1070);
-    $setuphold(negedge CB, A_N, 0.5280, -0.1070);
-    $setuphold(posedge C, B, 0.6720, -0.1068);
-    $setuphold(negedge CB, B, 0.6720, -0.1068);
-    $setuphold(posedge C, B_N, 0.6720, -0.1068);
-    $setuphold(negedge CB, B_N, 0.6720, -0.1068);
+    $setuphold(posedge C, A, 1.7089, -0.1070);
+    $setuphold(negedge CB, A, 1.7089, -0.1070);
+    $setuphold(posedge C, A_N, 1.7089, -0.1070);
+    $setuphold(negedge CB, A_N, 1.7089, -0.1070);
+    $setuphold(posedge C, B, 1.7937, -0.1068);
+    $setuphold(negedge CB, B, 1.7937, -0.1068);
+    $setuphold(posedge C, B_N, 1.7937, -0.1068);
+    $setuphold(negedge CB, B_N, 1.7937, -0.1068);
   endspecify
 endmodule
 `endcelldefine

@@ -16,26 +16,41 @@ pub const CONSTRAINT_SLEWS: [f64; 3] = [20e-12, 150e-12, 600e-12];
 
 /// Slew of the edges that only lead up to a measurement
 const QUICK: f64 = 50e-12;
-/// Load of the constraint and quiet trials, the tables' least
+/// Load of the hold and quiet trials, the tables' least
 const LIGHT: f64 = 0.5e-15;
+/// A clocked cell's outputs are rated to this load per unit of drive, and
+/// its setup is taken there, because the output node itself stores the
+/// value and settles more slowly the more it carries
+const RATED_PER_DRIVE: f64 = 10e-15;
 const START: f64 = 0.1e-9;
 /// Time between the edges that set up a quiet trial
 const SETTLE_STEP: f64 = 1e-9;
 /// Least time that a held state stands before the clock opens the cell
 const LEAST_HOLD: f64 = 2e-9;
-/// Setup is where the data-to-output delay has grown by this share
+/// Setup is where the data-to-output delay has grown by this share, or
+/// where the stored output lies this share of the swing from its rail a
+/// while after the clock closes, whichever needs the data earlier. The
+/// held output's noise margin is 10 % of the swing, and half a percent of
+/// it is kept back, because a second simulation with ngspice's default
+/// tolerances put stored levels up to 0.1 % of the swing further out.
 pub const PUSH_OUT: f64 = 0.10;
+pub const STORED_MARGIN: f64 = 0.095;
+pub const STORED_AFTER: f64 = 1e-9;
 /// Hold is where a held output moves by this share of the swing more
 /// than it does when the data moves long after the clock
 pub const DISTURBANCE: f64 = 0.10;
-/// A stored output must end this close to its rail, as a share of the
+/// A held output must end this close to its rail, as a share of the
 /// swing; a tiny load lets the closing clock edge lift it a little
 const ENDS_WITHIN: f64 = 0.3;
-/// Gap of the reference runs of a constraint search
+/// Gap of the reference runs of a hold search
 const FAR: f64 = 2e-9;
-/// Gaps of a search's first round, from data well before the closing
-/// edge to well after it
+/// Gaps of a hold search's first round, from data well before the
+/// closing edge to well after it
 const FIRST_GAPS: [f64; 7] = [-0.8e-9, -0.4e-9, -0.1e-9, 0.1e-9, 0.3e-9, 0.6e-9, 1.2e-9];
+/// The same for setup, which reaches several nanoseconds at the rated
+/// load of the slow XOR
+const FAR_SETUP: f64 = 8e-9;
+const FIRST_SETUP_GAPS: [f64; 10] = [-0.4e-9, -0.1e-9, 0.1e-9, 0.3e-9, 0.6e-9, 1.0e-9, 1.6e-9, 2.4e-9, 3.6e-9, 5.4e-9];
 /// Gaps of each later round, spread inside the bracket
 const LATER_GAPS: usize = 4;
 pub const ROUNDS: usize = 3;
@@ -84,6 +99,16 @@ pub struct Measured {
 pub fn loads(logic: &Logic) -> [f64; 5] {
     let scale = if logic.clocked() { 1.0 } else { f64::from(logic.drive) };
     DELAY_LOADS.map(|load| load * scale)
+}
+
+/// The most that an output may drive: a static cell's last table load,
+/// and a clocked cell's rating per drive, at which its setup is taken
+pub fn max_load(logic: &Logic) -> f64 {
+    if logic.clocked() {
+        RATED_PER_DRIVE * f64::from(logic.drive)
+    } else {
+        loads(logic)[DELAY_LOADS.len() - 1]
+    }
 }
 
 fn clock_pins(logic: &Logic) -> Vec<usize> {
@@ -363,6 +388,8 @@ pub struct Search {
     pub data_slew: usize,
     pub before: Vec<bool>,
     pub after: Vec<bool>,
+    /// Load on every output
+    pub load: f64,
     /// Far delay (setup) or far movement (hold) of each output
     pub reference: Vec<f64>,
     /// Largest failing and least passing gap, with their measures
@@ -388,6 +415,10 @@ pub fn searches(logic: &Logic, pair: usize, kind: Constraint, rising: bool) -> V
                     data_slew,
                     before,
                     after,
+                    load: match kind {
+                        Constraint::Setup => max_load(logic),
+                        Constraint::Hold => LIGHT,
+                    },
                     reference: Vec::new(),
                     fail: None,
                     pass: None,
@@ -398,10 +429,30 @@ pub fn searches(logic: &Logic, pair: usize, kind: Constraint, rising: bool) -> V
     found
 }
 
+/// Times of one constraint trial: the data edge's and the closing clock
+/// edge's midpoints, and the start of the kept waves
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Instants {
+    pub data: f64,
+    pub close: f64,
+    pub from: f64,
+}
+
+/// What a setup run left on one output
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Stored {
+    /// From the data edge to the output's last crossing of half the swing
+    /// toward its new level, if it crossed
+    pub delay: Option<f64>,
+    /// Distance of the stored level from its new rail, as a share of the
+    /// swing, `STORED_AFTER` past the close
+    pub distance: f64,
+}
+
 impl Search {
     /// A trial with the data edge `gap` before (setup) or after (hold)
-    /// the closing clock edge; returns it with the data edge's time
-    pub fn trial(&self, logic: &Logic, gap: f64) -> (Trial, f64) {
+    /// the closing clock edge
+    pub fn trial(&self, logic: &Logic, gap: f64) -> (Trial, Instants) {
         let (data_slew, clock_slew) = (CONSTRAINT_SLEWS[self.data_slew], CONSTRAINT_SLEWS[self.clock_slew]);
         let half = ramp(data_slew).max(ramp(clock_slew)) / 2.0;
         let first = START + half + 20e-12 + (-gap).max(0.0);
@@ -409,92 +460,115 @@ impl Search {
             Constraint::Setup => (first, first + gap),
             Constraint::Hold => (first + gap, first),
         };
+        let end = match self.kind {
+            Constraint::Setup => data.max(clock + STORED_AFTER) + half + 50e-12,
+            Constraint::Hold => data.max(clock) + half + settle(LIGHT),
+        };
+        let from = data.min(clock) - half - 10e-12;
         let trial = Trial {
             start: logic.levels(&self.before, false),
             steps: vec![
                 Step { pins: logic.pins_of(&logic.data[self.pair]), at: data, slew: data_slew },
                 Step { pins: clock_pins(logic), at: clock, slew: clock_slew },
             ],
-            load: LIGHT,
-            from: data.min(clock) - half - 10e-12,
-            end: data.max(clock) + half + settle(LIGHT),
+            load: self.load,
+            from,
+            end,
         };
-        (trial, data)
+        (trial, Instants { data, close: clock, from })
     }
 
-    /// Per output: the delay from the data edge (setup), or the largest
-    /// movement of the held level as a share of the swing (hold); None
-    /// where the output ends at the wrong level
-    fn outcome(&self, logic: &Logic, vdd: f64, waves: &Waves, data: f64, from: f64) -> Result<Vec<Option<f64>>> {
-        let held = logic.outputs_for(&self.before);
+    fn stored(&self, logic: &Logic, vdd: f64, waves: &Waves, at: Instants) -> Result<Vec<Stored>> {
         let target = logic.outputs_for(&self.after);
         let mut found = Vec::new();
         for (o, output) in logic.outputs.iter().enumerate() {
             let name = format!("v({})", output.to_lowercase());
-            let last = waves.last(&name)?;
-            let rail = |high: bool| if high { vdd } else { 0.0 };
-            match self.kind {
-                Constraint::Setup => {
-                    if (last - rail(target[o])).abs() > ENDS_WITHIN * vdd {
-                        found.push(None);
-                        continue;
-                    }
-                    let crossings = waves.crossings(&name, THRESHOLDS.delay * vdd, target[o], from)?;
-                    found.push(crossings.last().map(|t| t - data));
-                }
-                Constraint::Hold => {
-                    if (last - rail(held[o])).abs() > ENDS_WITHIN * vdd {
-                        found.push(None);
-                        continue;
-                    }
-                    let (low, high) = waves.range(&name, from)?;
-                    found.push(Some(if held[o] { vdd - low } else { high } / vdd));
-                }
-            }
+            let read = at.close + STORED_AFTER;
+            let level = waves.at(&name, read)?;
+            let rail = if target[o] { vdd } else { 0.0 };
+            let crossings = waves.crossings(&name, THRESHOLDS.delay * vdd, target[o], at.from)?;
+            let delay = crossings.into_iter().filter(|t| *t <= read).next_back().map(|t| t - at.data);
+            found.push(Stored { delay, distance: (level - rail).abs() / vdd });
         }
         Ok(found)
     }
 
-    /// How far a run lies past the criterion: 0 at the limit, infinite
-    /// where the output ends wrong
-    pub fn measure(&self, logic: &Logic, vdd: f64, waves: &Waves, data: f64, from: f64) -> Result<f64> {
-        let outcome = self.outcome(logic, vdd, waves, data, from)?;
-        if self.reference.len() != outcome.len() {
+    /// Per output: the largest movement of the held level as a share of
+    /// the swing, or None where the output ends at the wrong level
+    fn held(&self, logic: &Logic, vdd: f64, waves: &Waves, at: Instants) -> Result<Vec<Option<f64>>> {
+        let held = logic.outputs_for(&self.before);
+        let mut found = Vec::new();
+        for (o, output) in logic.outputs.iter().enumerate() {
+            let name = format!("v({})", output.to_lowercase());
+            let last = waves.last(&name)?;
+            let rail = if held[o] { vdd } else { 0.0 };
+            if (last - rail).abs() > ENDS_WITHIN * vdd {
+                found.push(None);
+                continue;
+            }
+            let (low, high) = waves.range(&name, at.from)?;
+            found.push(Some(if held[o] { vdd - low } else { high } / vdd));
+        }
+        Ok(found)
+    }
+
+    /// How far a run lies past the criterion: 0 at the limit, positive
+    /// beyond it, and infinite where a setup's output never crossed toward
+    /// its new level or a hold's output ends wrong
+    pub fn measure(&self, logic: &Logic, vdd: f64, waves: &Waves, at: Instants) -> Result<f64> {
+        let beyond: Vec<f64> = match self.kind {
+            Constraint::Setup => self
+                .stored(logic, vdd, waves, at)?
+                .iter()
+                .zip(&self.reference)
+                .map(|(stored, reference)| {
+                    let push = stored.delay.map_or(f64::INFINITY, |delay| delay / reference - 1.0 - PUSH_OUT);
+                    push.max(stored.distance - STORED_MARGIN)
+                })
+                .collect(),
+            Constraint::Hold => self
+                .held(logic, vdd, waves, at)?
+                .iter()
+                .zip(&self.reference)
+                .map(|(moved, reference)| moved.map_or(f64::INFINITY, |moved| moved - reference - DISTURBANCE))
+                .collect(),
+        };
+        if self.reference.len() != logic.outputs.len() || beyond.len() != logic.outputs.len() {
             return Err(Error::new("the search has no reference run"));
         }
-        let mut worst = f64::NEG_INFINITY;
-        for (o, value) in outcome.iter().enumerate() {
-            let Some(value) = value else {
-                return Ok(f64::INFINITY);
-            };
-            let beyond = match self.kind {
-                Constraint::Setup => value / self.reference[o] - 1.0 - PUSH_OUT,
-                Constraint::Hold => value - self.reference[o] - DISTURBANCE,
-            };
-            worst = worst.max(beyond);
-        }
-        Ok(worst)
+        Ok(beyond.into_iter().fold(f64::NEG_INFINITY, f64::max))
     }
 
     /// Sets the reference from the run with the data far from the clock
-    pub fn set_reference(&mut self, logic: &Logic, vdd: f64, waves: &Waves, data: f64, from: f64) -> Result<()> {
-        let outcome = self.outcome(logic, vdd, waves, data, from)?;
-        self.reference = outcome
+    pub fn set_reference(&mut self, logic: &Logic, vdd: f64, waves: &Waves, at: Instants) -> Result<()> {
+        let far = self.far() * 1e9;
+        let values: Vec<Option<f64>> = match self.kind {
+            Constraint::Setup => self.stored(logic, vdd, waves, at)?.iter().map(|s| s.delay.filter(|d| *d > 0.0)).collect(),
+            Constraint::Hold => self.held(logic, vdd, waves, at)?,
+        };
+        self.reference = values
             .into_iter()
             .zip(&logic.outputs)
-            .map(|(value, output)| {
-                value.filter(|v| *v > 0.0 || self.kind == Constraint::Hold).ok_or_else(|| {
-                    Error::new(format!("{output} ends at the wrong level with the data {:.1} ns from the clock", FAR * 1e9))
-                })
-            })
+            .map(|(value, output)| value.ok_or_else(|| Error::new(format!("{output} ends at the wrong level with the data {far:.1} ns from the clock"))))
             .collect::<Result<_>>()?;
         Ok(())
+    }
+
+    fn far(&self) -> f64 {
+        match self.kind {
+            Constraint::Setup => FAR_SETUP,
+            Constraint::Hold => FAR,
+        }
     }
 
     /// Gaps to run in a round; the first round's begins with the far one
     pub fn gaps(&self, round: usize) -> Vec<f64> {
         if round == 0 {
-            return std::iter::once(FAR).chain(FIRST_GAPS).collect();
+            let first: &[f64] = match self.kind {
+                Constraint::Setup => &FIRST_SETUP_GAPS,
+                Constraint::Hold => &FIRST_GAPS,
+            };
+            return std::iter::once(self.far()).chain(first.iter().copied()).collect();
         }
         let (Some((low, _)), Some((high, _))) = (self.fail, self.pass) else {
             return Vec::new();
@@ -822,8 +896,8 @@ pub fn assemble(logic: &Logic, gathered: &Gathered, area: f64, footprint: &str) 
             power.push(Power { related: Some(family_pin(logic, family).to_string()), rise: grid(true)?, fall: grid(false)? });
         }
 
-        // Rate the output to the last load where it has tables
-        let max_capacitance = (!timing.is_empty()).then(|| loads(logic)[DELAY_LOADS.len() - 1]);
+        // Rate the output to the load that its setup was taken at
+        let max_capacitance = (!timing.is_empty()).then(|| max_load(logic));
         pins.push(Pin {
             name: output.to_string(),
             output: true,
@@ -921,7 +995,7 @@ mod tests {
     }
 
     fn first_round(measures: [f64; 8]) -> Vec<(f64, f64)> {
-        search(Constraint::Setup).gaps(0).into_iter().zip(measures).collect()
+        search(Constraint::Hold).gaps(0).into_iter().zip(measures).collect()
     }
 
     #[test]
@@ -1048,93 +1122,146 @@ mod tests {
 
     // Setup and hold measures
 
+    /// Data at 1 ns and the close at 1.5 ns, so the stored level is read at 2.5 ns
+    const AT: Instants = Instants { data: 1e-9, close: 1.5e-9, from: 0.5e-9 };
+
     #[test]
     fn setup_fails_just_past_a_tenth_of_push_out() {
         let logic = logic("gecas16__c2lat_1");
         let mut search = search(Constraint::Setup);
-        let (data, from) = (1e-9, 0.5e-9);
 
         // The far run's output crosses half the supply 200 ps after the data
-        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), data, from).unwrap();
+        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), AT).unwrap();
         assert_eq!(search.reference.len(), 1);
         assert!(close(search.reference[0], 0.2e-9), "{:?}", search.reference);
 
-        let under = search.measure(&logic, VDD, &rise_through(data + 0.2e-9 * 1.099, VDD), data, from).unwrap();
-        let over = search.measure(&logic, VDD, &rise_through(data + 0.2e-9 * 1.101, VDD), data, from).unwrap();
+        let under = search.measure(&logic, VDD, &rise_through(AT.data + 0.2e-9 * 1.099, VDD), AT).unwrap();
+        let over = search.measure(&logic, VDD, &rise_through(AT.data + 0.2e-9 * 1.101, VDD), AT).unwrap();
         assert!(under < 0.0 && (under + 0.001).abs() < 1e-9, "{under}");
         assert!(over > 0.0 && (over - 0.001).abs() < 1e-9, "{over}");
     }
 
     #[test]
-    fn setup_of_an_output_at_the_wrong_level_is_infinite() {
+    fn setup_fails_just_past_a_tenth_of_the_swing_from_the_rail() {
         let logic = logic("gecas16__c2lat_1");
         let mut search = search(Constraint::Setup);
-        let (data, from) = (1e-9, 0.5e-9);
-        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), data, from).unwrap();
+        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), AT).unwrap();
 
-        // Stays low
-        let low = waves(&["v(y)"], &[&[0.0, 0.0], &[3e-9, 0.0]]);
-        assert_eq!(search.measure(&logic, VDD, &low, data, from).unwrap(), f64::INFINITY);
+        // In time, but stored just short of and just past the margin
+        assert!((STORED_MARGIN - 0.095).abs() < 1e-12);
+        let short = search.measure(&logic, VDD, &rise_through(1.2e-9, 0.904 * VDD), AT).unwrap();
+        let enough = search.measure(&logic, VDD, &rise_through(1.2e-9, 0.906 * VDD), AT).unwrap();
+        assert!(short > 0.0 && (short - 0.001).abs() < 1e-9, "{short}");
+        assert!(enough < 0.0 && (enough + 0.001).abs() < 1e-9, "{enough}");
 
-        // Ends just more and just less than 30 % of the swing from its rail
-        let short = rise_through(1.2e-9, 0.69 * VDD);
-        assert_eq!(search.measure(&logic, VDD, &short, data, from).unwrap(), f64::INFINITY);
-        let near = rise_through(1.2e-9, 0.71 * VDD);
-        assert!(search.measure(&logic, VDD, &near, data, from).unwrap().is_finite());
+        // A falling output judged against ground, just inside and just past
+        let mut rising = searches(&logic, 0, Constraint::Setup, true).into_iter().next().unwrap();
+        let fall = |bottom: f64| waves(&["v(y)"], &[&[0.0, VDD], &[1.1e-9, VDD], &[1.3e-9, bottom], &[3e-9, bottom]]);
+        rising.set_reference(&logic, VDD, &fall(0.0), AT).unwrap();
+        assert!(rising.measure(&logic, VDD, &fall(0.094 * VDD), AT).unwrap() < 0.0);
+        assert!(rising.measure(&logic, VDD, &fall(0.096 * VDD), AT).unwrap() > 0.0);
 
-        // A far run that ends wrong gives no reference
-        let mut fresh = self::search(Constraint::Setup);
-        let error = fresh.set_reference(&logic, VDD, &low, data, from).unwrap_err();
-        assert!(error.to_string().contains("Y ends at the wrong level"), "{error}");
+        // Past the rail counts as far as short of it
+        assert!(rising.measure(&logic, VDD, &fall(-0.096 * VDD), AT).unwrap() > 0.0);
     }
 
     #[test]
-    fn setup_without_the_output_vector_fails() {
+    fn setup_of_an_output_that_never_crossed_is_infinite() {
+        let logic = logic("gecas16__c2lat_1");
+        let mut search = search(Constraint::Setup);
+        search.set_reference(&logic, VDD, &rise_through(1.2e-9, VDD), AT).unwrap();
+
+        // Stays low
+        let low = waves(&["v(y)"], &[&[0.0, 0.0], &[3e-9, 0.0]]);
+        assert_eq!(search.measure(&logic, VDD, &low, AT).unwrap(), f64::INFINITY);
+
+        // Crosses only after the stored level is read
+        let late = rise_through(2.6e-9, VDD);
+        assert_eq!(search.measure(&logic, VDD, &late, AT).unwrap(), f64::INFINITY);
+
+        // A far run that ends wrong gives no reference
+        let mut fresh = self::search(Constraint::Setup);
+        let error = fresh.set_reference(&logic, VDD, &low, AT).unwrap_err();
+        assert!(error.to_string().contains("Y ends at the wrong level with the data 8.0 ns"), "{error}");
+    }
+
+    #[test]
+    fn setup_without_the_output_vector_or_its_read_time_fails() {
         let logic = logic("gecas16__c2lat_1");
         let mut search = search(Constraint::Setup);
         let other = waves(&["v(x)"], &[&[0.0, 0.0], &[3e-9, 1.8]]);
-        assert!(search.set_reference(&logic, VDD, &other, 1e-9, 0.5e-9).is_err());
+        assert!(search.set_reference(&logic, VDD, &other, AT).is_err());
         search.reference = vec![0.2e-9];
-        assert!(search.measure(&logic, VDD, &other, 1e-9, 0.5e-9).is_err());
+        assert!(search.measure(&logic, VDD, &other, AT).is_err());
+
+        // The run stops before the stored level is read
+        let early = Instants { close: 2.1e-9, ..AT };
+        assert!(search.measure(&logic, VDD, &rise_through(1.2e-9, VDD), early).is_err());
+    }
+
+    #[test]
+    fn setup_is_searched_at_the_rated_load_and_hold_at_the_least() {
+        for (cell, rated) in [("gecas16__c2lat_1", 10e-15), ("gecas16__c2xor2_2", 20e-15), ("gecas16__c2nor2_2", 20e-15)] {
+            let logic = logic(cell);
+            assert!(close(max_load(&logic), rated), "{cell}");
+            for search in searches(&logic, 0, Constraint::Setup, true) {
+                let (trial, at) = search.trial(&logic, 0.3e-9);
+                assert!(close(trial.load, rated), "{cell}");
+                assert!(trial.end > at.close + STORED_AFTER, "{cell}");
+                assert!(close(at.close - at.data, 0.3e-9), "{cell}");
+            }
+            for search in searches(&logic, 0, Constraint::Hold, true) {
+                assert_eq!(search.trial(&logic, 0.3e-9).0.load, LIGHT, "{cell}");
+            }
+        }
+
+        // Static cells are rated to their tables' last load
+        assert!(close(max_load(&logic("gecas16__inv_4")), 160e-15));
+    }
+
+    #[test]
+    fn setup_begins_at_its_far_gap_and_reaches_past_five_nanoseconds() {
+        let gaps = search(Constraint::Setup).gaps(0);
+        assert_eq!(gaps[0], FAR_SETUP);
+        assert!(gaps[1..].iter().all(|g| *g < FAR_SETUP) && gaps.iter().any(|g| *g >= 5e-9), "{gaps:?}");
+        assert_eq!(search(Constraint::Hold).gaps(0)[0], FAR);
     }
 
     #[test]
     fn hold_fails_just_past_a_tenth_of_the_swing_beyond_the_reference() {
         let logic = logic("gecas16__c2lat_1");
-        let (data, from) = (1e-9, 0.5e-9);
 
         // D falls, so Y holds low
         let mut search = search(Constraint::Hold);
         assert_eq!(logic.outputs_for(&search.before), vec![false]);
-        search.set_reference(&logic, VDD, &bump(0.0, 0.05, 0.0), data, from).unwrap();
+        search.set_reference(&logic, VDD, &bump(0.0, 0.05, 0.0), AT).unwrap();
         assert!(close(search.reference[0], 0.05), "{:?}", search.reference);
-        let under = search.measure(&logic, VDD, &bump(0.0, 0.149, 0.0), data, from).unwrap();
-        let over = search.measure(&logic, VDD, &bump(0.0, 0.151, 0.0), data, from).unwrap();
+        let under = search.measure(&logic, VDD, &bump(0.0, 0.149, 0.0), AT).unwrap();
+        let over = search.measure(&logic, VDD, &bump(0.0, 0.151, 0.0), AT).unwrap();
         assert!(under < 0.0 && (under + 0.001).abs() < 1e-9, "{under}");
         assert!(over > 0.0 && (over - 0.001).abs() < 1e-9, "{over}");
 
         // D rises, so Y holds high and dips
         let mut search = searches(&logic, 0, Constraint::Hold, true).into_iter().next().unwrap();
         assert_eq!(logic.outputs_for(&search.before), vec![true]);
-        search.set_reference(&logic, VDD, &bump(VDD, 0.02, VDD), data, from).unwrap();
-        assert!(search.measure(&logic, VDD, &bump(VDD, 0.119, VDD), data, from).unwrap() < 0.0);
-        assert!(search.measure(&logic, VDD, &bump(VDD, 0.121, VDD), data, from).unwrap() > 0.0);
+        search.set_reference(&logic, VDD, &bump(VDD, 0.02, VDD), AT).unwrap();
+        assert!(search.measure(&logic, VDD, &bump(VDD, 0.119, VDD), AT).unwrap() < 0.0);
+        assert!(search.measure(&logic, VDD, &bump(VDD, 0.121, VDD), AT).unwrap() > 0.0);
     }
 
     #[test]
     fn hold_of_an_output_that_flips_is_infinite() {
         let logic = logic("gecas16__c2lat_1");
-        let (data, from) = (1e-9, 0.5e-9);
         let mut search = search(Constraint::Hold);
-        search.set_reference(&logic, VDD, &bump(0.0, 0.0, 0.0), data, from).unwrap();
+        search.set_reference(&logic, VDD, &bump(0.0, 0.0, 0.0), AT).unwrap();
         assert_eq!(search.reference, vec![0.0]);
 
         // Ends just more and just less than 30 % of the swing from the held level
-        assert_eq!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.31 * VDD), data, from).unwrap(), f64::INFINITY);
-        assert!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.29 * VDD), data, from).unwrap() > 0.0);
+        assert_eq!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.31 * VDD), AT).unwrap(), f64::INFINITY);
+        assert!(search.measure(&logic, VDD, &bump(0.0, 0.5, 0.29 * VDD), AT).unwrap() > 0.0);
 
         let mut fresh = self::search(Constraint::Hold);
-        assert!(fresh.set_reference(&logic, VDD, &bump(0.0, 1.0, VDD), data, from).is_err());
+        assert!(fresh.set_reference(&logic, VDD, &bump(0.0, 1.0, VDD), AT).is_err());
     }
 
     // Slowest case and largest limit at each point
@@ -1509,11 +1636,17 @@ mod tests {
 
     #[test]
     fn a_full_gathering_assembles() {
-        for cell in ["gecas16__c2lat_1", "gecas16__c2nor2_1", "gecas16__c2xor2_1"] {
+        for (cell, rated) in [("gecas16__c2lat_1", 10e-15), ("gecas16__c2nor2_1", 10e-15), ("gecas16__c2xor2_1", 10e-15), ("gecas16__c2nand2_2", 20e-15)] {
             let logic = logic(cell);
             let assembled = assemble(&logic, &gathered_for(&logic), 10.0, "c2").unwrap();
             assert_eq!(assembled.name, cell);
             assert_eq!(assembled.pins.len(), logic.inputs.len() + logic.outputs.len());
+
+            // Outputs are rated to the setup's load, below the tables' last
+            for pin in assembled.pins.iter().filter(|p| p.output) {
+                assert_eq!(pin.max_capacitance, Some(rated), "{cell} {}", pin.name);
+                assert!(rated < loads(&logic)[4]);
+            }
         }
     }
 

@@ -66,8 +66,8 @@ enum Task {
     Delay { at: usize, cases: Vec<Case> },
     Quiet { at: usize, quiets: Vec<Quiet> },
     Leakage { at: usize, states: Vec<(String, Vec<bool>, Vec<bool>)> },
-    /// A constraint table's searches, with each trial's search, gap, data time and start of waves
-    Constraint { at: usize, key: (usize, Constraint, bool), runs: Vec<(usize, f64, f64, f64)> },
+    /// A constraint table's searches, with each trial's search, gap and times
+    Constraint { at: usize, key: (usize, Constraint, bool), runs: Vec<(usize, f64, characterise::Instants)> },
 }
 
 /// One subject at one corner
@@ -164,8 +164,8 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
             let mut runs = Vec::new();
             for (k, search) in found.iter().enumerate() {
                 for gap in search.gaps(round) {
-                    let (trial, data) = search.trial(logic, gap);
-                    runs.push((k, gap, data, trial.from));
+                    let (trial, instants) = search.trial(logic, gap);
+                    runs.push((k, gap, instants));
                     trials.push(trial);
                 }
             }
@@ -241,11 +241,11 @@ pub fn characterise(subjects: &[Subject], corners: &[Corner], kit_root: &Path, w
                     let vdd = unit.corner.vdd;
                     let found = searches.get_mut(&(*at, *key)).expect("each constraint task has its searches");
                     let mut measured: Vec<Vec<(f64, f64)>> = vec![Vec::new(); found.len()];
-                    for (&(k, gap, data, from), wave) in runs.iter().zip(&waves) {
+                    for (&(k, gap, instants), wave) in runs.iter().zip(&waves) {
                         if round == 0 && measured[k].is_empty() {
-                            found[k].set_reference(logic, vdd, wave, data, from).map_err(named)?;
+                            found[k].set_reference(logic, vdd, wave, instants).map_err(named)?;
                         }
-                        measured[k].push((gap, found[k].measure(logic, vdd, wave, data, from).map_err(named)?));
+                        measured[k].push((gap, found[k].measure(logic, vdd, wave, instants).map_err(named)?));
                     }
                     for (search, runs) in found.iter_mut().zip(&measured) {
                         search.update(runs).map_err(|e| {

@@ -78,6 +78,21 @@ impl Waves {
         Ok(*self.signal(name)?.last().expect("a parsed run has rows"))
     }
 
+    /// A signal's value at a time inside the run, linearly interpolated
+    pub fn at(&self, name: &str, time: f64) -> Result<f64> {
+        let values = self.signal(name)?;
+        let (first, last) = (self.time[0], *self.time.last().expect("a parsed run has rows"));
+        if !(time >= first && time <= last) {
+            return Err(Error::new(format!("{name} at {time:.4e} s lies outside the run, {first:.4e} to {last:.4e} s")));
+        }
+        let k = self.time.partition_point(|t| *t < time).max(1);
+        let (t0, t1) = (self.time[k - 1], self.time[k]);
+        if t1 <= t0 {
+            return Ok(values[k]);
+        }
+        Ok(values[k - 1] + (time - t0) / (t1 - t0) * (values[k] - values[k - 1]))
+    }
+
     /// Extremes of a signal from a time on
     pub fn range(&self, name: &str, from: f64) -> Result<(f64, f64)> {
         let values = self.signal(name)?;
@@ -159,6 +174,18 @@ mod tests {
             text.push_str(&format!("{t:e} {v:e} {:e}\n", -1e-6 * v));
         }
         Waves::parse(&text, &["v(y)".to_string(), "i(vvpwr)".to_string()], end, "test").unwrap()
+    }
+
+    #[test]
+    fn a_value_between_points_is_interpolated_and_one_outside_the_run_fails() {
+        let waves = ramp_waves(&[(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.8), (3e-9, 1.8)], 3e-9);
+        assert!((waves.at("v(y)", 1.25e-9).unwrap() - 0.45).abs() < 1e-12);
+        assert_eq!(waves.at("v(y)", 0.0).unwrap(), 0.0);
+        assert_eq!(waves.at("v(y)", 3e-9).unwrap(), 1.8);
+        assert!(waves.at("v(y)", 3.0001e-9).is_err());
+        assert!(waves.at("v(y)", -1e-15).is_err());
+        assert!(waves.at("v(y)", f64::NAN).is_err());
+        assert!(waves.at("v(x)", 1e-9).is_err());
     }
 
     #[test]
