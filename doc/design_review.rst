@@ -328,3 +328,22 @@ definition. Their findings continue the numbering of the first review.
        which is the library's rule of use. The latch also runs a D pulse.
      - The ``retention`` bench rows. Not built yet
        (``library:bench:retention``, ``library:bench:hold_disturb``).
+
+Faults found in use
+-------------------
+
+.. list-table:: Faults found after landing
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Data at a setup taken at 0.5 fF is stored 0.63 to 0.82 VDD short at
+       the rated load.
+     - high
+     - Setup taken at ``max_capacitance``, now 10 fF per drive.
+     - ``tests/setup_load.py``.

@@ -541,6 +541,17 @@ def near(name, found, expected, relative, absolute=0.0, labels=("second simulati
     return ok
 
 
+def refuses(name, attempt):
+    """Whether an attempt raises Failure, printed as a self-test line."""
+    try:
+        attempt()
+    except Failure as error:
+        print(f"self-test {name}: refused ({error})")
+        return True
+    print(f"self-test {name}: NOT refused")
+    return False
+
+
 def within(name, found, low, high):
     ok = low <= found <= high
     print(f"liberty_checks {name}: {found:.4g}, expected {low:g} to {high:g}: {'ok' if ok else 'FAILED'}")
@@ -740,12 +751,7 @@ def self_test():
         print("self-test hold time of a fast arc: not 2 ns")
         passed = False
     print("self-test hold time: the slower arc in either order, the clock arc left out, 2 ns at least")
-    try:
-        hold_time(f'library ("x") {{ cell ("c") {{ pin ("X") {{ {clock_arc} }} }} }}', "c", 0.005)
-        print("self-test a cell without a data arc: NOT refused")
-        passed = False
-    except Failure as error:
-        print(f"self-test a cell without a data arc: refused ({error})")
+    passed = refuses("a cell without a data arc", lambda: hold_time(f'library ("x") {{ cell ("c") {{ pin ("X") {{ {clock_arc} }} }} }}', "c", 0.005)) and passed
 
     # Setup criteria: Y stores 0 after D rises and VDD after D falls
     for near_delay, stored, rising, wanted in [(110.0, 0.0, True, (0.1, 0.0)), (100.0, 1.62, False, (0.0, 0.1)),
@@ -755,12 +761,7 @@ def self_test():
             print(f"self-test setup criteria of {near_delay} and {stored} V: {found}, expected {wanted}")
             passed = False
     print("self-test setup criteria: push-out and stored distance of both edges")
-    try:
-        setup_criteria(100.0, 0.0, 0.0, True)
-        print("self-test a far run without delay: NOT refused")
-        passed = False
-    except Failure as error:
-        print(f"self-test a far run without delay: refused ({error})")
+    passed = refuses("a far run without delay", lambda: setup_criteria(100.0, 0.0, 0.0, True)) and passed
     if stated(library, "c", "Y", "timing", "D", "cell_rise", 0.2, 0.5) != 2.0:
         print("self-test a grid point: wrong entry")
         passed = False

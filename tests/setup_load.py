@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -317,12 +318,7 @@ def self_test():
         ("a measure that failed", lambda: lc.measured("stored_y0 = failed\n", "stored_y0")),
     ]
     for name, attempt in refusals:
-        try:
-            attempt()
-            print(f"self-test {name}: NOT refused")
-            passed = False
-        except lc.Failure as error:
-            print(f"self-test {name}: refused ({error})")
+        passed = lc.refuses(name, attempt) and passed
     return passed
 
 
@@ -344,7 +340,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         failures, total = main_checks((ROOT / args.lib).resolve(), (ROOT / args.extracted).resolve(), folder, max(args.jobs, 1))
-    except (lc.Failure, OSError, KeyError, ValueError) as error:
+    except (lc.Failure, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"setup_load FAILED: {error}")
         return 1
     status, line = verdict(failures, total, is_listed)

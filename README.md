@@ -294,7 +294,7 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 | `rise_transition`, `fall_transition` | as the delay | the output's 20 to 80 % time, of the same run |
 | Data arcs | as the delay | `combinational`, with `when` on the other input for the XOR, whose senses differ by side state |
 | Clock arcs | as the delay | `falling_edge` of C, `rising_edge` of CB, opening the cell onto data that moved while it held |
-| `setup_rising` of C, `setup_falling` of CB | clock by data transition 20, 150, 600 ps | least data-to-clock time at which the data-to-output delay has grown by no more than 10 % over its value with the data 2 ns early |
+| `setup_rising` of C, `setup_falling` of CB | clock by data transition 20, 150, 600 ps | least data-to-clock time, with the output's `max_capacitance` on every output, at which the data-to-output delay has grown by no more than 10 % over its value with the data 8 ns early and the stored output lies within 9.5 % of VDD of its rail 1 ns after the midpoint of the closing edge |
 | `hold_rising` of C, `hold_falling` of CB | as setup | least clock-to-data time at which the held output moves by no more than 10 % of VDD beyond its movement with the data 2 ns late |
 | Pin capacitance | | charge that the pin's source delivers over an edge, over VDD, at a 50 ps edge and 0.5 fF, averaged over switching and quiet edges |
 | Output `internal_power` | as the delay | supply energy of the run less leakage and, on a rising output, the load's CV2, shared between the outputs that switch |
@@ -303,23 +303,32 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 
 Every input edge is a straight ramp whose 20 to 80 % time is the table's transition, and sign-off simulates it the same way. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with the fewest data moves while the cell holds, one where one suffices. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
 
-Setup and hold are each found by a bracketed search at the tables' least load, 0.5 fF, in three rounds of short transients in one ngspice session per table: seven gaps between -0.8 and 1.2 ns and a reference at 2 ns, then four inside the bracket, then four more, and the limit interpolated on the measure. Where the side state decides the stored level (the XOR), each side state is searched and the larger limit is kept.
+A clocked cell stores its value on its output node, which settles more slowly the more it carries, so data that arrives at a setup taken at a light load is stored short of its rail at a heavier one. Every output of a clocked cell is therefore rated to 10 fF per unit of drive (`max_capacitance` 10 fF at drive 1 and 20 fF at drive 2), which covers a fanout of two and its wire in the row, and its setup is taken at that load. The stored level is held to 9.5 % of VDD rather than the held output's 10 % noise margin, because a second simulation with ngspice's default tolerances put stored levels at the setup up to 0.1 % of VDD further out. At a lighter load the same data edge is stored closer to its rail. Hold is taken at the tables' least load, 0.5 fF, where a held output moves most.
+
+Setup and hold are each found by a bracketed search in three rounds of short transients, in one ngspice session per table and round. The first round of a setup search runs ten gaps between -0.4 and 5.4 ns and a reference at 8 ns, and that of a hold search seven gaps between -0.8 and 1.2 ns and a reference at 2 ns. Each later round runs four gaps inside the bracket, and the limit is interpolated on the measure. The measure of a setup run is the larger of its push-out beyond 10 % and its stored level's distance beyond 9.5 % of VDD, and it is infinite where the output has not crossed half the supply toward its new level by the time it is read. Where the side state decides the stored level (the XOR), each side state is searched and the larger limit is kept.
+
+Sign-off's arcs check works each setup at the least load and asks that the cell be disturbed 30 % short of it, which a setup taken at `max_capacitance` is not. The setups are therefore declared under `[models] differs` in `signoff/gecas.toml`, with this reason, and sign-off does not compare them. `tests/setup_load.py` and `tests/liberty_checks.py` check them instead.
 
 Each ngspice process runs single-threaded in a folder of its own under `build/liberty/CORNER/CELL`, holds one arc family or one constraint table of a cell at one corner, and runs all of its points in one session, so the model load is paid once. The sessions are scheduled longest first over `--jobs` workers. A failed ngspice run, a measure that cannot be taken or a search that brackets no limit stops `gecas` with the cell, the arc and the corner named, and no library is written.
 
-`tests/liberty_checks.py` simulates five figures of `c2lat_1` at `tt_027C_1v80` again with decks of its own (150 ps edges, 5 fF for energy, 0.5 fF for the constraints), and one clock arc of `c2xor2_2` at `ss_125C_1v60` after each of the four ways in which one input can move while the cell holds X high (see Known weaknesses). It runs in `make check`, and its `--self-test` shows that its comparisons and readers refuse a value just past their bounds and garbled input. Sign-off's arcs check re-simulates every kind of entry but compares energy, leakage and capacitance only within a factor of 1.35 and the constraints only for working at the limit and failing 30 % short of it, so these are the project's tighter checks of its own definitions. In the clean-clone CI run of commit 2acfdbf it gave:
+`tests/liberty_checks.py` simulates six figures of `c2lat_1` at `tt_027C_1v80` again with decks of its own (150 ps edges, 5 fF for energy, `max_capacitance` for setup and 0.5 fF for hold), and one clock arc of `c2xor2_2` at `ss_125C_1v60`, at two points, after each of the four ways in which one input can move while the cell holds X high (see Known weaknesses). It runs in `make check`, and its `--self-test` shows that its comparisons and readers refuse a value just past their bounds and garbled input. Sign-off's arcs check re-simulates every kind of entry but setup, and compares energy, leakage and capacitance only within a factor of 1.35 and hold only for working at the limit and failing 30 % short of it, so these are the project's tighter checks of its own definitions. The setup rows give the larger of the two criteria, which must lie between 5 and 15 %. In a run of the script on the libraries of commit 1222711 it gave:
 
 | Figure | Second simulation | Liberty | Bound |
 |---|---|---|---|
 | Y rise energy from D | 8.37 fJ | 8.29 fJ | 10 % |
 | Y fall energy from D | 0.389 fJ | 0.368 fJ | 10 % or 0.1 fJ |
 | Leakage, open with D high | 0.0270 nW | 0.0270 nW | 5 % |
-| Push-out of the D-to-Y delay at the stated setup (D rising, 140.7 ps) | 9.9 % | 10 % | 5 to 15 % |
+| Stored Y at the stated setup, 10 fF (D rising, 313.1 ps), push-out 0.0 % | 9.56 % of VDD | 9.5 % | 5 to 15 % |
+| Stored Y at the stated setup, 10 fF (D falling, 870.6 ps), push-out 0.0 % | 9.51 % of VDD | 9.5 % | 5 to 15 % |
 | Extra movement of the held Y at the stated hold (D rising, -63.0 ps) | 9.8 % of VDD | 10 % | 5 to 15 % |
-| `c2xor2_2` C to X fall delay at `ss_125C_1v60`, 50 ps, 5 fF, slowest way | 190.9 ps | 190.3 ps | 5 % or 2 ps |
-| `c2xor2_2` C to X fall slew, same run | 593.9 ps | 586.9 ps | 5 % or 2 ps |
+| `c2xor2_2` C to X fall delay at `ss_125C_1v60`, 50 ps, 5 fF, slowest way | 190.6 ps | 190.3 ps | 5 % or 2 ps |
+| `c2xor2_2` C to X fall slew, same run | 589.8 ps | 586.9 ps | 5 % or 2 ps |
+| `c2xor2_2` CB to X fall delay at `ss_125C_1v60`, 300 ps, 2 fF, slowest way | 242.6 ps | 242.7 ps | 5 % or 2 ps |
+| `c2xor2_2` CB to X fall slew, same run | 487.3 ps | 485.5 ps | 5 % or 2 ps |
 
-The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound. Sign-off does not simulate `max_capacitance`, which is the last load of each output's tables (40 fF on every clocked cell), so that no output is rated past what was characterised. The script checks that equality on every output of the typical library.
+The rise and fall energies differ by a factor of 20 here, so a swapped edge shows, and a factor of 2 in any figure falls outside its bound. Sign-off does not simulate `max_capacitance`. The script checks that no output of the typical library is rated past its tables' last load. The tables of the clocked cells end at 40 fF, and each static cell is rated to its last load.
+
+`tests/setup_load.py` puts the first data pin of every clocked cell at both Liberty corners at its stated setup before C rises, with 150 ps edges, both data edges and, for the XOR, both side states, and reads every output 1 ns after C closes. It runs at the least load, at the rated load (5 fF at drive 1, 10 fF at drive 2) and at `max_capacitance`, and requires each stored output to lie within 10 % of VDD of its rail. It also runs two `c2lat_1` of opposite phases with 3 fF of wire between them, the first with D falling at its setup before CK rises, and reads the second 1 ns after it closes half a 5 ns period later. In a run on the libraries of commit 1222711 all 172 stored outputs and both chains passed. The farthest stored levels were 0.096 VDD from their rail at `max_capacitance`, 0.041 VDD at the rated load and 0.090 VDD at 0.5 fF, where the closing edge pulls a low output below ground (`c2xor2_2` X_N at `ss_125C_1v60`, -0.145 V). Its `--self-test` shows that a level just past the margin fails and that the pending row is honoured.
 
 The script also checks three figures of the static cells. The input capacitance of `inv_1` is compared with a closed-form estimate: the gate capacitance of its two devices from the oxide thickness, overlaps and length offset of the kit's tt model cards, with the drain overlap counted twice, plus the extracted capacitors on A, with the one to Y counted twice because Y moves the other way. The energy of `clkinv_16` at its rated 80 fF and its delay at 150 fF, between two grid points of its table, are simulated again. In a run of the script of commit 8d6bb02 on the libraries of commit 8433c7e it gave:
 
@@ -331,28 +340,28 @@ The script also checks three figures of the static cells. The input capacitance 
 | `clkinv_16` A to Y rise at 150 ps and 150 fF | 123.0 ps | 122.5 ps | 5 % or 2 ps |
 | `clkinv_16` A to Y fall, same | 85.2 ps | 84.8 ps | 5 % or 2 ps |
 
-The table gives the clock-to-output delays at 150 ps edges and the rated load (5 fF at drive 1, 10 fF at drive 2), and the setup and hold of the first data pin at 150 ps edges, each the larger of its rising and falling entries, from the committed `lib/` of commit 2acfdbf, which its clean-clone CI run rebuilt within sign-off's 1 %. Only the `c2nand2_2` and `c2xor2_2` rows changed since commit f536100, because those two cells were redrawn for pin access. The clocked cells' entries of commit 8433c7e, which adds the static cells, are the same as those of 2acfdbf.
+The table gives the clock-to-output delays at 150 ps edges and the rated load (5 fF at drive 1, 10 fF at drive 2), and the setup and hold of the first data pin at 150 ps edges, each the larger of its rising and falling entries, from the committed `lib/` of commit 1222711. Every entry but the setup is the same as in the libraries of commit 2acfdbf, which its clean-clone CI run rebuilt within sign-off's 1 %.
 
 | Cell | Corner | C to Y rise (ps) | C to Y fall (ps) | Setup (ps) | Hold (ps) | Data pin (fF) | C (fF) |
 |---|---|---|---|---|---|---|---|
-| `c2lat_1` | tt | 251 | 115 | 236 | -63 | 1.78 | 0.90 |
-| `c2lat_2` | tt | 241 | 111 | 208 | -57 | 3.73 | 1.68 |
-| `c2nand2_1` | tt | 265 | 138 | 244 | -79 | 2.09 | 1.07 |
-| `c2nand2_2` | tt | 243 | 135 | 228 | -80 | 4.60 | 1.62 |
-| `c2nor2_1` | tt | 467 | 115 | 396 | -78 | 2.07 | 0.94 |
-| `c2nor2_2` | tt | 455 | 110 | 360 | -71 | 4.74 | 1.57 |
-| `c2xor2_1` | tt | 805 | 175 | 528 | -101 | 2.21 | 0.93 |
-| `c2xor2_2` | tt | 818 | 166 | 528 | -107 | 5.12 | 1.52 |
-| `c2lat_1` | ss | 327 | 175 | 276 | -124 | 1.75 | 0.89 |
-| `c2lat_2` | ss | 312 | 169 | 244 | -118 | 3.68 | 1.67 |
-| `c2nand2_1` | ss | 344 | 228 | 292 | -150 | 2.06 | 1.07 |
-| `c2nand2_2` | ss | 313 | 221 | 268 | -150 | 4.55 | 1.61 |
-| `c2nor2_1` | ss | 751 | 176 | 600 | -138 | 2.04 | 0.93 |
-| `c2nor2_2` | ss | 730 | 167 | 528 | -130 | 4.66 | 1.55 |
-| `c2xor2_1` | ss | 1495 | 354 | 912 | -172 | 2.18 | 0.92 |
-| `c2xor2_2` | ss | 1494 | 335 | 912 | -182 | 5.07 | 1.52 |
+| `c2lat_1` | tt | 251 | 115 | 871 | -63 | 1.78 | 0.90 |
+| `c2lat_2` | tt | 241 | 111 | 847 | -57 | 3.73 | 1.68 |
+| `c2nand2_1` | tt | 265 | 138 | 886 | -79 | 2.09 | 1.07 |
+| `c2nand2_2` | tt | 243 | 135 | 876 | -80 | 4.60 | 1.62 |
+| `c2nor2_1` | tt | 467 | 115 | 1646 | -78 | 2.07 | 0.94 |
+| `c2nor2_2` | tt | 455 | 110 | 1617 | -71 | 4.74 | 1.57 |
+| `c2xor2_1` | tt | 805 | 175 | 1688 | -101 | 2.21 | 0.93 |
+| `c2xor2_2` | tt | 818 | 166 | 1709 | -107 | 5.12 | 1.52 |
+| `c2lat_1` | ss | 327 | 175 | 1159 | -124 | 1.75 | 0.89 |
+| `c2lat_2` | ss | 312 | 169 | 1125 | -118 | 3.68 | 1.67 |
+| `c2nand2_1` | ss | 344 | 228 | 1177 | -150 | 2.06 | 1.07 |
+| `c2nand2_2` | ss | 313 | 221 | 1161 | -150 | 4.55 | 1.61 |
+| `c2nor2_1` | ss | 751 | 176 | 2626 | -138 | 2.04 | 0.93 |
+| `c2nor2_2` | ss | 730 | 167 | 2578 | -130 | 4.66 | 1.55 |
+| `c2xor2_1` | ss | 1495 | 354 | 2876 | -172 | 2.18 | 0.92 |
+| `c2xor2_2` | ss | 1494 | 335 | 2916 | -182 | 5.07 | 1.52 |
 
-For the XOR the output is X and the data pin A. Every cell is still at its uniform start, and the rising outputs of the NOR2 and XOR2 cells are far beyond the specification's 300 and 450 ps at `ss_125C_1v60`. Meeting them is the sizing loop's task, and the `gecas:spec` rows stay open until it lands. A setup that is as long as the rising delay is expected here, because the output node itself stores the value and must have settled before C closes it.
+For the XOR the output is X and the data pin A. Every cell is still at its uniform start, and the rising outputs of the NOR2 and XOR2 cells are far beyond the specification's 300 and 450 ps at `ss_125C_1v60`. Meeting them is the sizing loop's task, and the `gecas:spec` rows stay open until it lands. Each setup is longer than the data-to-output delay at `max_capacitance`, because the output node itself stores the value and must have settled to within 9.5 % of VDD before C closes it.
 
 ### Static cells
 
@@ -411,7 +420,8 @@ In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows,
 | `tests/size_search.rs` (`cargo test`) | the search on stand-in cells, RC models of a C2MOS cell with three or four groups: an infeasible start that ends feasible and faster, a feasible start that ends at the start with `improves 0`, the whole-cell flip to hvt where retention needs it, the tie rule, one evaluation per vector, the 64-step cap and the end with no neighbour left (no winner written), failing candidates and missing or non-numeric figures with their reasons, a search interrupted after 3 and 17 evaluations and resumed with one and three workers against an uninterrupted log, a finished log replayed, nine garbled or truncated logs (each refused with its file and line and left as it was), and each candidate's wall and CPU time printed outside the log |
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
-| `tests/liberty_checks.py` | energy of both edges, leakage, setup and hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` equal to its delay tables' last load, the tie's constant outputs having none |
+| `tests/setup_load.py` | the stored output of every clocked cell 1 ns after C closes on data at its stated setup, at the least, rated and `max_capacitance` loads at both Liberty corners, and a chain of two `c2lat_1` (see Characterisation) |
+| `tests/liberty_checks.py` | energy of both edges, leakage, the setup of both D edges and the hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` at two points after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` within its delay tables' last load, the tie's constant outputs having none |
 | `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the stated vectors of `tests/cases/row4_hand.txt` with their expected outputs, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
 | `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS, Liberty or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
 | `make widest` | DRC, LVS, abutment and LEF of every sized cell at its widest fingers (`tests/cases/sizes_widest`, with hvt pfets in `c2lat_1`, the NOR2 and the XOR2), and with a width step in every series pair in both directions: data devices at the widest finger and clocked devices at 0.42 um (`sizes_step_data_wide`), and the reverse with hvt pfets (`sizes_step_clock_wide`) |
@@ -450,16 +460,16 @@ Two probes are kept as cases with their figures. Neither runs in CI, and both st
 Three weaknesses of the characterisation are known. The second leaves one item of sign-off's arcs check open.
 
 - The clock arcs depend on what happened while the cell held. When both inputs of `c2nor2_2` fall while it holds 0 at 0.5 fF, their coupling drives the floating Y to -0.29 V (-0.21 V after one input), and C to Y then rises in 246 ps instead of 233 ps at 300 ps edges. These figures come from a run of `gecas liberty` on commit 55f105a. The tables take the ways with one data move, as sign-off's vectors do, so a cell whose data moved twice while it held can open up to about 6 % later than its table says.
-- Which input moved while the cell held also sets how long the output's tail is. The C to X fall of `c2xor2_2` at `ss_125C_1v60`, 50 ps and 5 fF, after each way of moving one input while X holds 1, gave the figures below in `tests/liberty_checks.py` on commit 2acfdbf. The table takes the slowest way, B rising with A high (190.3 ps, slew 586.9 ps). Sign-off's arcs check runs two of these ways at this point, A rising with B high and B falling with A low, and compares the table's slew with its slower one, 557.9 ps, which is 5.2 % below the table against the 5 % it allows. Its vectors never run the slowest way, so this item stands in `signoff/pending` as a `tool:` row, and `tests/liberty_checks.py` holds the delay and the slew to the slowest way instead. The item passed at commit f536100. Sign-off's own deck for this point, run again on the extracted netlists of f536100 and of the pin-access redraw, gave slews 1.3 ps apart (557.0 and 555.7 ps by a 20 to 80 % crossing of its waveforms, which reads 2.2 ps below sign-off's 557.9 ps on the redraw), so it had passed with an estimated 0.1 ps to spare.
+- Which input moved while the cell held also sets how long the output's tail is. X falling as `c2xor2_2` opens at `ss_125C_1v60`, after each way of moving one input while X holds 1, gave the figures below in `tests/liberty_checks.py` on the libraries of commit 1222711, with each state standing as long as in `gecas liberty`. The table takes the slowest way, B rising with A high. Sign-off's arcs check compares the table's slew at one point with one of the other ways. On the libraries of commit 1222711 that point is CB to X at 300 ps and 2 fF, where its vectors take B falling with A low to 450.4 ps, 7.8 % below the table's 485.5 ps against the 5 % that it allows. On the earlier libraries it was C to X at 50 ps and 5 fF, which stood 5.2 % below the table. The point moved when only the setups and `max_capacitance` changed. Its vectors never run the slowest way, so the item stands in `signoff/pending` as a `tool:` row, and `tests/liberty_checks.py` holds the delay and the slew to the slowest way at both points instead.
 
-| Way | Delay (ps) | Slew (ps) |
-|---|---|---|
-| B falls with A low | 189.1 | 560.9 |
-| A falls with B low | 180.8 | 449.2 |
-| B rises with A high | 190.9 | 593.9 |
-| A rises with B high | 179.9 | 433.8 |
+| Way | 50 ps, 5 fF: delay (ps) | Slew (ps) | 300 ps, 2 fF: delay (ps) | Slew (ps) |
+|---|---|---|---|---|
+| B falls with A low | 188.9 | 558.5 | 241.4 | 452.1 |
+| A falls with B low | 180.8 | 448.9 | 235.9 | 340.1 |
+| B rises with A high | 190.6 | 589.8 | 242.6 | 487.3 |
+| A rises with B high | 179.9 | 433.5 | 235.0 | 325.5 |
 
-- Where a cell loses its value before its delay has grown by 10 %, as the NOR2 and XOR2 setups do, the search returns the least passing gap of its last round. Such a limit sits on the search's grid of about 12 ps, so a different host whose ngspice flips one run at that edge could rebuild it a grid step away, past the 1 % that sign-off's rebuilt check allows.
+- Where a run's measure is infinite (a setup whose output has not crossed half the supply toward its new level when it is read, or a hold whose output ends more than 30 % of VDD from its held level), the search returns the least passing gap of its last round. Such a limit sits on the search's grid, so a different host whose ngspice flips one run at that edge could rebuild it a grid step away, past the 1 % that sign-off's rebuilt check allows. Every other limit is interpolated on a finite measure. Of the constraint entries of the libraries of commit 1222711, one lies on a point of the grid, the `c2lat_2` D rising hold of -28 ps at `tt_027C_1v80`.
 
 The sizing loop has these known limits:
 
@@ -472,6 +482,7 @@ The row4 block and its testbench have these known limits:
 - Icarus Verilog does not simulate the models' 36 `$setuphold` checks. The testbench shows the logic and the latencies at a 10 ns period, not timing margins, nor the C and CB skew that the 17 static inverters between opposite-phase stages are exposed to (the skew bench is not built yet).
 - The constant inputs of bit 3 keep c1[3], the h of bit 3 and c2[3] at 0, so `fa3_s5_xor` sees only constants and the carry cells of bit 3 never switch.
 - The two clock nets differ by 6 % in pin load, because the odd and even stages hold 56 and 58 clocked cells. The skew between them on the extracted nets is the row clock bench's figure, which is not built yet.
+- Two nets of the row carry more than their driver's `max_capacitance` of 10 fF: the Y of `fa0_s7_nand` (12.7 fF) and of `fa1_s7_nand` (11.6 fF), both `c2nand2_1`. These are OpenROAD's figures for the routed row of commit 1222711, with the wire estimated from global routing and the sky130hd platform's layer RC (`tests/cases/review/row4_loads.tcl`, which does not run in CI). Their setups were taken at 10 fF, and no run checks the stored level at these loads.
 - The model of `clkinv_16` takes its delays at its rated 80 fF, not at the clock net of about 120 fF of pins and its wire that it drives in the row.
 - No static timing analysis of the routed block is run, and sign-off's routed check notes that it judges neither the block's timing nor its antennas nor its density.
 - The tap spacing rests on how this build of OpenROAD places taps, measured once on the stand-in netlist's DEF.
