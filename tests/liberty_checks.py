@@ -350,15 +350,21 @@ def leakage_run(head, folder):
     return -VDD * amperes / 1e-9
 
 
+def near_and_far(head):
+    """The deck's head with the latch twice: xnear on dn and yn, xfar on df and yf."""
+    lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
+    lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
+    lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
+    return lines
+
+
 def setup_run(head, folder, rising, gap, load):
     """D moving a gap before C rises, and 8 ns before, with a load in pF on
     Y: the delays from D to Y's last crossing of half the supply, and Y
     1 ns after the close."""
     edge = ramp(SLEW) * 1e-9
     half = edge / 2
-    lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
-    lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
-    lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
+    lines = near_and_far(head)
     clock = FAR_SETUP + 1e-9
     low, high = (0.0, VDD) if rising else (VDD, 0.0)
     trig, targ = ("rise", "fall") if rising else ("fall", "rise")
@@ -389,9 +395,7 @@ def hold_run(head, folder, gap):
     """D rising a gap after C rises, and 2 ns after: the held output's
     lowest levels."""
     clock_edge = ramp(SLEW) * 1e-9
-    lines = [head.replace("xdut ", "xnear "), head.split("\n")[-1].replace("xdut ", "xfar ")]
-    lines[0] = lines[0].replace(" d c cb ", " dn c cb ").replace(" y gecas", " yn gecas")
-    lines[1] = lines[1].replace(" d c cb ", " df c cb ").replace(" y gecas", " yf gecas")
+    lines = near_and_far(head)
     clock = 3e-9
     near = clock + gap
     far = clock + 2e-9

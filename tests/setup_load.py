@@ -112,24 +112,11 @@ def cases_of(library, cell):
 
 # Decks
 
-def ports_of(netlist, cell):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word.lower() for word in words[2:]]
-    raise lc.Failure(f"{netlist}: no .subckt {cell}")
-
-
-def head_lines(netlist, cell, corner):
+def head_and_ports(netlist, cell, corner):
+    """The deck's head without the instance, and the cell's ports."""
     process, temp, vdd = CORNERS[corner]
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
-    return [
-        f"* {cell} at {corner}: stored level with the data at the setup",
-        f".lib \"{kit}\" {process}",
-        f".temp {temp}",
-        f".include \"{netlist}\"",
-        f"vpwr vpwr 0 {vdd}", f"vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0",
-    ]
+    lines = lc.header(netlist, cell, process, temp, vdd).split("\n")
+    return lines[:-1], lines[-1].split()[1:-1]
 
 
 def step(name, node, start_high, at, vdd):
@@ -149,11 +136,10 @@ def cell_deck(netlist, cell, corner, cases):
     (measure, output, right level)."""
     kind = kind_of(cell)
     vdd = CORNERS[corner][2]
-    ports = ports_of(netlist, cell)
+    lines, ports = head_and_ports(netlist, cell, corner)
     pin = "d" if kind == "c2lat" else "a"
     edge = lc.ramp(SLEW) * 1e-9
     close = 1e-9 + edge + max(max(setup for *_, setup in cases), 0.0)
-    lines = head_lines(netlist, cell, corner)
     lines += [step("c", "c", False, close, vdd), step("cb", "cb", True, close, vdd)]
     measures = []
     for k, (rising, side, _, load, setup) in enumerate(cases):
@@ -180,14 +166,13 @@ def chain_deck(netlist, corner, setup):
     rise of CK and the second half a period later."""
     cell = "gecas16__c2lat_1"
     vdd = CORNERS[corner][2]
-    ports = ports_of(netlist, cell)
+    lines, ports = head_and_ports(netlist, cell, corner)
     edge = lc.ramp(SLEW) * 1e-9
     close = 1e-9 + edge + max(setup, 0.0)
     second = close + CHAIN_PERIOD / 2
     half = edge / 2
     first_nets = {"d": "d", "c": "ck", "cb": "ck_n", "y": "y1"}
     second_nets = {"d": "y1", "c": "ck_n", "cb": "ck", "y": "y2"}
-    lines = head_lines(netlist, cell, corner)
     lines += [
         f"xfirst {' '.join(first_nets.get(port, port) for port in ports)} {cell}",
         f"xsecond {' '.join(second_nets.get(port, port) for port in ports)} {cell}",

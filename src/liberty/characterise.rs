@@ -516,6 +516,9 @@ impl Search {
     /// beyond it, and infinite where a setup's output never crossed toward
     /// its new level or a hold's output ends wrong
     pub fn measure(&self, logic: &Logic, vdd: f64, waves: &Waves, at: Instants) -> Result<f64> {
+        if self.reference.len() != logic.outputs.len() {
+            return Err(Error::new("the search has no reference run"));
+        }
         let beyond: Vec<f64> = match self.kind {
             Constraint::Setup => self
                 .stored(logic, vdd, waves, at)?
@@ -533,9 +536,6 @@ impl Search {
                 .map(|(moved, reference)| moved.map_or(f64::INFINITY, |moved| moved - reference - DISTURBANCE))
                 .collect(),
         };
-        if self.reference.len() != logic.outputs.len() || beyond.len() != logic.outputs.len() {
-            return Err(Error::new("the search has no reference run"));
-        }
         Ok(beyond.into_iter().fold(f64::NEG_INFINITY, f64::max))
     }
 
