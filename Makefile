@@ -92,6 +92,8 @@ check: test views widest liberty models row4 row4-sim
 	$(PYTHON_EXE) tests/liberty_checks.py --self-test
 	$(TIMED) $(PYTHON_EXE) tests/setup_load.py --jobs $(JOBS)
 	$(PYTHON_EXE) tests/setup_load.py --self-test
+	$(TIMED) $(PYTHON_EXE) tests/xor_latch_pins.py
+	$(PYTHON_EXE) tests/xor_latch_pins.py --self-test
 	$(TIMED) $(SIGNOFF) run signoff/gecas.toml
 	@echo "Open items in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending

@@ -545,6 +545,29 @@ def near(name, found, expected, relative, absolute=0.0, labels=("second simulati
     return ok
 
 
+def listed(pending_text, key):
+    """Whether the pending list holds a row under this key."""
+    for line in pending_text.splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#") and words[0] == key:
+            return True
+    return False
+
+
+def verdict(test, key, failures, total, is_listed, failing):
+    """Exit status and closing line of a test whose failures stand under a
+    pending row: `failing` says what the failed cases do."""
+    if total == 0:
+        return 1, f"{test} FAILED: no case was run"
+    if failures and is_listed:
+        return 0, f"{test}: {failures} of {total} cases {failing}; listed miss under {key} in signoff/pending"
+    if failures:
+        return 1, f"{test} failed: {failures} of {total} cases {failing}"
+    if is_listed:
+        return 1, f"{test} FAILED: every case passes, so the row {key} must come off signoff/pending"
+    return 0, f"{test} passed: {total} cases"
+
+
 def refuses(name, attempt):
     """Whether an attempt raises Failure, printed as a self-test line."""
     try:

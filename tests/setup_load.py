@@ -201,26 +201,12 @@ def stored_ok(share):
     return share <= MARGIN
 
 
-def listed(pending_text, key=PENDING_KEY):
-    """Whether the pending list holds a row under this key."""
-    for line in pending_text.splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#") and words[0] == key:
-            return True
-    return False
+def listed(pending_text):
+    return lc.listed(pending_text, PENDING_KEY)
 
 
 def verdict(failures, total, is_listed):
-    """Exit status and closing line from the count of failed cases."""
-    if total == 0:
-        return 1, "setup_load FAILED: no case was run"
-    if failures and is_listed:
-        return 0, f"setup_load: {failures} of {total} cases store a wrong level; listed miss under {PENDING_KEY} in signoff/pending"
-    if failures:
-        return 1, f"setup_load failed: {failures} of {total} cases store a wrong level"
-    if is_listed:
-        return 1, f"setup_load FAILED: every case passes, so the row {PENDING_KEY} must come off signoff/pending"
-    return 0, f"setup_load passed: {total} cases"
+    return lc.verdict("setup_load", PENDING_KEY, failures, total, is_listed, "store a wrong level")
 
 
 def run_one(job):
