@@ -347,3 +347,9 @@ Faults found in use
      - high
      - Setup taken at ``max_capacitance``, now 10 fF per drive.
      - ``tests/setup_load.py``.
+   * - F2
+     - OpenSTA timed the XOR's A_N and B_N through the cell into the next
+       stage, as ``data_in`` named A and B only.
+     - high
+     - ``data_in`` names all four data pins.
+     - ``tests/xor_latch_pins.py``.

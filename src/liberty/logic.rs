@@ -19,7 +19,9 @@ pub struct Logic {
     pub kind: Kind,
     /// Liberty's function of each output
     pub functions: Vec<&'static str>,
-    /// Liberty's data_in of the latch group; none in a static cell
+    /// Liberty's data_in of the latch group, naming every data pin and its
+    /// complement so that each one's arcs are the latch's; none in a static
+    /// cell
     pub data_in: Option<&'static str>,
     /// The number that ends the cell's name
     pub drive: u32,
@@ -89,7 +91,7 @@ impl Logic {
             _ => single("A"),
         };
         let (functions, data_in) = match (kind, clocked) {
-            (Kind::Xor, _) => (vec!["IQ", "IQN"], Some("A^B")),
+            (Kind::Xor, _) => (vec!["IQ", "IQN"], Some("(A&B_N)|(A_N&B)")),
             (Kind::Inverter, true) => (vec!["IQ"], Some("!D")),
             (Kind::Nand, _) => (vec!["IQ"], Some("!(A&B)")),
             (Kind::Nor, _) => (vec!["IQ"], Some("!(A|B)")),
@@ -292,6 +294,20 @@ mod tests {
         assert_eq!(xor.outputs_for(&[true, false]), vec![true, false]);
         assert_eq!(xor.outputs_for(&[true, true]), vec![false, true]);
         assert_eq!(lat.outputs_for(&[false]), vec![true]);
+    }
+
+    #[test]
+    fn the_latch_takes_every_data_pin() {
+        for spec in cells::library().iter().filter(|spec| spec.name.contains("__c2")) {
+            let logic = Logic::of(spec).unwrap();
+            let data_in = logic.data_in.unwrap();
+            let named: Vec<&str> = data_in.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).filter(|w| !w.is_empty()).collect();
+            for pair in &logic.data {
+                for pin in std::iter::once(pair.pin).chain(pair.complement) {
+                    assert!(named.contains(&pin), "{}: {data_in} leaves out {pin}", spec.name);
+                }
+            }
+        }
     }
 
     #[test]

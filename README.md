@@ -151,7 +151,7 @@ make
 make check
 ```
 
-`make` writes `build/gds`, `build/mag`, `build/lef` and `build/spice`. `make check` runs the unit tests and the writers' readback, rebuilds the views, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), extracts and characterises the clocked and static cells (`build/lib`) and writes their models (`build/verilog`), places and routes the row4 block (`make row4`) and runs its testbench (`make row4-sim`), reads the views into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, tests the row flow's error paths, simulates the Liberty figures of Characterisation again, then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
+`make` writes `build/gds`, `build/mag`, `build/lef` and `build/spice`. `make check` runs the unit tests and the writers' readback, rebuilds the views, signs off every C2MOS cell at its widest fingers and with its width steps (`make widest`), extracts and characterises the clocked and static cells (`build/lib`) and writes their models (`build/verilog`), places and routes the row4 block (`make row4`) and runs its testbench (`make row4-sim`), reads the views into OpenROAD, Magic, Yosys, Icarus Verilog and ngspice, tests the row flow's error paths, simulates the Liberty figures of Characterisation again, times the XOR's data pins with OpenSTA, then runs `signoff run signoff/gecas.toml` whole and prints the open items of `signoff/pending`. `.ci/run` installs what the build uses and calls `make check`.
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the library while cells, characterisation and benches are still to be built.
 
@@ -286,7 +286,7 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 
 ## Characterisation
 
-`gecas liberty` characterises the eight clocked cells and the five static cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, `A^B`), Y or X as `IQ` and X_N as `IQN`. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
+`gecas liberty` characterises the eight clocked cells and the five static cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, and `(A&B_N)|(A_N&B)` for the XOR, which is A ^ B on complementary inputs), Y or X as `IQ` and X_N as `IQN`. Every data pin, the XOR's A_N and B_N too, is named in `data_in`, so that OpenSTA ends the paths into every data pin at the latch and takes the pin's arcs to the outputs as the latch's D-to-Q arcs, not as a combinational path into the next stage. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
 
 | Entry | Index | Definition |
 |---|---|---|
@@ -421,6 +421,7 @@ In a run on commit 8433c7e the block took a die of 69.4 by 69.2 um with 10 rows,
 | `tests/readback.py` | each cell's GDS read back by KLayout, and its Magic layout read by Magic and written as GDS, equal to the drawn shapes layer by layer; every cell placed in every orientation read back flat; `--self-test` shows that a 5 nm move is noticed |
 | `tests/read_views.sh` | the LEF in OpenROAD, the layouts in Magic, the models in Yosys and Icarus Verilog, and the schematics in ngspice, with no warning |
 | `tests/setup_load.py` | the stored output of every clocked cell 1 ns after C closes on data at its stated setup, at the least, rated and `max_capacitance` loads at both Liberty corners, and a chain of two `c2lat_1` (see Characterisation) |
+| `tests/xor_latch_pins.py` | OpenSTA with each library on eight two-phase chains (`tests/cases/liberty/xor_latch_pins.v`): a `c2lat_1`, `inv_1`, one data pin of `c2xor2_1` or `c2xor2_2` of the other phase, then two `c2lat_1` of the first phase on X and X_N; every min and max path through the inverter must end at the XOR's pin, and no path into the last latches may run through it; `--self-test` shows that a path past the XOR, an empty report and a garbled one fail |
 | `tests/liberty_checks.py` | energy of both edges, leakage, the setup of both D edges and the hold of `c2lat_1` at one point each, the C to X fall of `c2xor2_2` at `ss_125C_1v60` at two points after each way of moving an input while the cell holds, and the energy and an interpolated delay of `clkinv_16`, simulated apart from `gecas liberty`, the input capacitance of `inv_1` against a closed-form estimate (see Characterisation), and every output's `max_capacitance` within its delay tables' last load, the tie's constant outputs having none |
 | `tests/row4/run.sh` (`make row4-sim`) | the stage and clock-phase check of the row's netlist (`tests/row4/stages.py`, with a self-test of 16 broken netlists), then the Icarus Verilog testbench of `row4` with the cells' models against a reference adder: 2,000 random vectors from seed 4242 and the stated vectors of `tests/cases/row4_hand.txt` with their expected outputs, every output at its own latency, and the XOR complement inputs at every cycle (`doc/row4.md`) |
 | `tests/row4/pnr_errors.sh` | `make row4` on copies of the project: a missing LEF, GDS, Liberty or netlist and an undrawn cell stop it with the file named before OpenROAD starts, an unknown cell and a garbled netlist stop it at the step `read`, a floorplan too small for the cells at the step `floorplan`, and the GDS merge refuses a missing or garbled GDS, an unknown master and a truncated DEF |
