@@ -286,7 +286,7 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 
 ## Characterisation
 
-`gecas liberty` characterises the eight clocked cells and the five static cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, and `(A&B_N)|(A_N&B)` for the XOR, which is A ^ B on complementary inputs), Y or X as `IQ` and X_N as `IQN`. Every data pin, the XOR's A_N and B_N too, is named in `data_in`, so that OpenSTA ends the paths into every data pin at the latch and takes the pin's arcs to the outputs as the latch's D-to-Q arcs, not as a combinational path into the next stage. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
+`gecas liberty` characterises the eight clocked cells and the five static cells on the netlists that `signoff extract` writes, which are the ones that sign-off simulates, with the kit's combined device models of each corner, and writes the libraries of `tt_027C_1v80` and `ss_125C_1v60`. `ss_125C_1v60` is not the slow end of the range from -40 to 125 C: it does not bound the rising clock-to-output delays at -40 C and 1.6 V (`ss_n40C_1v60`), which are longer there, and no library covers that corner. Each cell is modelled as a latch that is open while C is low (`enable : "!C"`), with `data_in` the cell's function (`!D`, `!(A&B)`, `!(A|B)`, and `(A&B_N)|(A_N&B)` for the XOR, which is A ^ B on complementary inputs), Y or X as `IQ` and X_N as `IQN`. Every data pin, the XOR's A_N and B_N too, is named in `data_in`, so that OpenSTA ends the paths into every data pin at the latch and takes the pin's arcs to the outputs as the latch's D-to-Q arcs, not as a combinational path into the next stage. CB mirrors C: every table related to CB equals the one related to C, as rising and falling edges swap, because sign-off and the row move the two together. A_N and B_N mirror A and B in the same way.
 
 | Entry | Index | Definition |
 |---|---|---|
@@ -301,7 +301,7 @@ A clocked cell without `--liberty`, a cell missing from the file, a missing tabl
 | Input `internal_power` | input transition | supply energy of an edge that switches no output (the clock closing and reopening, data moving while the cell holds), shared between a pin and its complement |
 | `leakage_power` | three states | power of every source at the DC operating point, with the cell open and A and B low, A high, and both high (the latch open with D low and high, and closed with D low) |
 
-Every input edge is a straight ramp whose 20 to 80 % time is the table's transition, and sign-off simulates it the same way. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with the fewest data moves while the cell holds, one where one suffices. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
+The measured input edge is a straight ramp whose 20 to 80 % time is the table's transition. Before a clock arc's opening edge, the edges that close the cell and move its data while it holds are 50 ps ramps, as in sign-off's vectors (a 200th of the time that a state stands at 2 fF where that is longer, which in the committed libraries it is not), and sign-off's arcs check drives the measured edge as the same straight ramp. Every output carries the load, the XOR's two alike. The delay of an arc is that of its slowest side state, and a clock arc takes the slowest of the ways that reach its state with the fewest data moves while the cell holds, one where one suffices. Those ways stand as long as sign-off's vectors do: four delays and five transitions of the slowest data arc at 20 ps and the run's load, and no less than 2 ns. The held outputs float and drift, so the clock arcs depend on this time (in two runs of `gecas liberty` at `ss_125C_1v60` that differed only in this time, the `c2xor2_2` clock arcs were up to 5 % slower after 1 ns than after 9 ns).
 
 A clocked cell stores its value on its output node, which settles more slowly the more it carries, so data that arrives at a setup taken at a light load is stored short of its rail at a heavier one. Every output of a clocked cell is therefore rated to 10 fF per unit of drive (`max_capacitance` 10 fF at drive 1 and 20 fF at drive 2), which covers a fanout of two and its wire in the row, and its setup is taken at that load. The stored level is held to 9.5 % of VDD rather than the held output's 10 % noise margin, because a second simulation with ngspice's default tolerances put stored levels at the setup up to 0.1 % of VDD further out. At a lighter load the same data edge is stored closer to its rail. Hold is taken at the tables' least load, 0.5 fF, where a held output moves most.
 
@@ -460,7 +460,7 @@ Two probes are kept as cases with their figures. Neither runs in CI, and both st
 
 Three weaknesses of the characterisation are known. The second leaves one item of sign-off's arcs check open.
 
-- The clock arcs depend on what happened while the cell held. When both inputs of `c2nor2_2` fall while it holds 0 at 0.5 fF, their coupling drives the floating Y to -0.29 V (-0.21 V after one input), and C to Y then rises in 246 ps instead of 233 ps at 300 ps edges. These figures come from a run of `gecas liberty` on commit 55f105a. The tables take the ways with one data move, as sign-off's vectors do, so a cell whose data moved twice while it held can open up to about 6 % later than its table says.
+- The clock arcs depend on what happened while the cell held. When both inputs of `c2nor2_2` fall while it holds 0 at 0.5 fF, their coupling drives the floating Y to -0.29 V (-0.21 V after one input), and C to Y then rises in 246 ps instead of 233 ps at 300 ps edges. These figures come from a run of `gecas liberty` on commit 55f105a. The tables take the ways with one data move, as sign-off's vectors do, so a cell whose data moved twice while it held can open up to about 6 % later than its table says. The edges that close the cell and move its data are 50 ps ramps whatever the table's transition, and the XOR's clock arcs depend on them too, so a cell closed and set up with slower edges opens with another delay and slew than its table gives.
 - Which input moved while the cell held also sets how long the output's tail is. X falling as `c2xor2_2` opens at `ss_125C_1v60`, after each way of moving one input while X holds 1, gave the figures below in `tests/liberty_checks.py` on the libraries of commit 1222711, with each state standing as long as in `gecas liberty`. The table takes the slowest way, B rising with A high. Sign-off's arcs check compares the table's slew at one point with one of the other ways. On the libraries of commit 1222711 that point is CB to X at 300 ps and 2 fF, where its vectors take B falling with A low to 450.4 ps, 7.8 % below the table's 485.5 ps against the 5 % that it allows. On the earlier libraries it was C to X at 50 ps and 5 fF, which stood 5.2 % below the table. The point moved when only the setups and `max_capacitance` changed. Its vectors never run the slowest way, so the item stands in `signoff/pending` as a `tool:` row, and `tests/liberty_checks.py` holds the delay and the slew to the slowest way at both points instead.
 
 | Way | 50 ps, 5 fF: delay (ps) | Slew (ps) | 300 ps, 2 fF: delay (ps) | Slew (ps) |
