@@ -568,6 +568,19 @@ def verdict(test, key, failures, total, is_listed, failing):
     return 0, f"{test} passed: {total} cases"
 
 
+class Expect:
+    """Self-test lines that compare a result with the one wanted; `passed`
+    stays true only while every comparison holds."""
+
+    def __init__(self):
+        self.passed = True
+
+    def __call__(self, name, result, wanted):
+        if result != wanted:
+            self.passed = False
+        print(f"self-test {name}: {'ok' if result == wanted else 'WRONG'}")
+
+
 def refuses(name, attempt):
     """Whether an attempt raises Failure, printed as a self-test line."""
     try:

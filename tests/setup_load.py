@@ -250,13 +250,7 @@ def main_checks(lib_dir, extracted, folder, jobs):
 
 
 def self_test():
-    passed = True
-
-    def expect(name, result, wanted):
-        nonlocal passed
-        if result != wanted:
-            passed = False
-        print(f"self-test {name}: {'ok' if result == wanted else 'WRONG'}")
+    expect = lc.Expect()
 
     expect("a level just inside the margin of VDD passes", stored_ok(distance(1.8 - 0.1799, True, 1.8)), True)
     expect("a level just past the margin of VDD fails", stored_ok(distance(1.8 - 0.1801, True, 1.8)), False)
@@ -288,6 +282,7 @@ def self_test():
         ("a missing setup", lambda: setup_of('library ("x") { cell ("gecas16__c2lat_1") { pin ("D") { } } }', "gecas16__c2lat_1", "D", True)),
         ("a measure that failed", lambda: lc.measured("stored_y0 = failed\n", "stored_y0")),
     ]
+    passed = expect.passed
     for name, attempt in refusals:
         passed = lc.refuses(name, attempt) and passed
     return passed

@@ -110,13 +110,7 @@ def main_checks(lib_dir, folder):
 
 
 def self_test():
-    passed = True
-
-    def expect(name, result, wanted):
-        nonlocal passed
-        if result != wanted:
-            passed = False
-        print(f"self-test {name}: {'ok' if result == wanted else 'WRONG'}")
+    expect = lc.Expect()
 
     def check(start, end, pins):
         return {"type": "max", "start": start, "end": end, "pins": pins}
@@ -147,6 +141,7 @@ def self_test():
         ("a check without its source path", lambda: checks_of('{"checks": [{"path_type": "max", "startpoint": "s", "endpoint": "e"}]}', "r.json")),
         ("a missing library", lambda: run_sta(ROOT / "build" / "nokit" / "nokit.lib", ROOT)),
     ]
+    passed = expect.passed
     for name, attempt in refusals:
         passed = lc.refuses(name, attempt) and passed
     return passed
